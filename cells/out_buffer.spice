@@ -1,0 +1,59 @@
+* differential output buffer, gain 2, common-mode feedback to vref
+
+* two-stage fully differential amplifier
+.subckt buffer_amp inp inm outp outn cmfb bn vdd vss
+* input pair
+Xtail tail bn vss vss sg13_hv_nmos w=20u l=2u ng=4 ; 80 uA, keeps the pair's noise below the resistors'
+Xinp first_p inp tail vss sg13_hv_nmos w=100u l=4u ng=10 ; 400 um2 a side for offset
+Xinm first_n inm tail vss sg13_hv_nmos w=100u l=4u ng=10 ; 400 um2 a side for offset
+* loads set by the common-mode loop
+Xloadp first_p cmfb vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ; 40 uA, four times the cmfb diode
+Xloadn first_n cmfb vdd vdd sg13_hv_pmos w=40u l=2u ng=4 ; 40 uA, four times the cmfb diode
+* output stages
+Xdrivep outp first_p vdd vdd sg13_hv_pmos w=200u l=1u ng=20 ; gm for the output pole
+Xdriven outn first_n vdd vdd sg13_hv_pmos w=200u l=1u ng=20 ; gm for the output pole
+Xsinkp outp bn vss vss sg13_hv_nmos w=25u l=2u ng=5 ; 100 uA, 5 times the bias diode
+Xsinkn outn bn vss vss sg13_hv_nmos w=25u l=2u ng=5 ; 100 uA, 5 times the bias diode
+* Miller compensation
+Xzerop first_p millerp vss rppd w=1u l=11.5u ; 3 kOhm, zero onto the output pole
+Xzeron first_n millern vss rppd w=1u l=11.5u ; 3 kOhm, zero onto the output pole
+Xmillerp millerp outp cap_cmim w=63u l=63u ; 6 pF, loop crossover near 5 MHz limits the amplifier's noise band
+Xmillern millern outn cap_cmim w=63u l=63u ; 6 pF, loop crossover near 5 MHz limits the amplifier's noise band
+.ends buffer_amp
+
+* output common-mode sense and error amplifier
+.subckt buffer_cmfb outp outn vref cmfb bn vdd vss
+* output mean
+Xsensep outp cm vss rhigh w=1u l=294u ; 400 kOhm, light load on the outputs
+Xsensen outn cm vss rhigh w=1u l=294u ; 400 kOhm, light load on the outputs
+Xleadp outp cm cap_cmim w=18.26u l=18.26u ; 0.5 pF bypass, no pole at cm
+Xleadn outn cm cap_cmim w=18.26u l=18.26u ; 0.5 pF bypass, no pole at cm
+* error amplifier
+Xtail tail bn vss vss sg13_hv_nmos w=5u l=2u ; 20 uA
+Xsense cmfb cm tail vss sg13_hv_nmos w=20u l=2u ng=2
+Xref mirror vref tail vss sg13_hv_nmos w=20u l=2u ng=2
+Xdiode cmfb cmfb vdd vdd sg13_hv_pmos w=10u l=2u
+Xdummy mirror mirror vdd vdd sg13_hv_pmos w=10u l=2u ; keeps the pair's drains equal
+.ends buffer_cmfb
+
+.subckt out_buffer s vref outp outn vdd vss ibp
+* bias
+Xbias_p ibp ibp vdd vdd sg13_hv_pmos w=10u l=2u ; 20 uA reference diode
+Xcopy bn ibp vdd vdd sg13_hv_pmos w=10u l=2u
+Xbias_n bn bn vss vss sg13_hv_nmos w=5u l=2u ; 20 uA
+
+* input and feedback resistors, one 25 kOhm unit each
+Xinput_s s summing_p vss rppd w=2u l=192.9u
+Xinput_ref vref summing_n vss rppd w=2u l=192.9u
+Xfeedback_p1 outn feedback_p vss rppd w=2u l=192.9u
+Xfeedback_p2 feedback_p summing_p vss rppd w=2u l=192.9u
+Xfeedback_n1 outp feedback_n vss rppd w=2u l=192.9u
+Xfeedback_n2 feedback_n summing_n vss rppd w=2u l=192.9u
+Xshunt_p1 outn summing_p cap_cmim w=25.77u l=25.77u ; 2 pF sets the 1.6 MHz pole
+Xshunt_p2 outn summing_p cap_cmim w=25.77u l=25.77u
+Xshunt_n1 outp summing_n cap_cmim w=25.77u l=25.77u
+Xshunt_n2 outp summing_n cap_cmim w=25.77u l=25.77u
+
+Xamp summing_p summing_n outp outn cmfb bn vdd vss buffer_amp
+Xcmfb outp outn vref cmfb bn vdd vss buffer_cmfb
+.ends out_buffer

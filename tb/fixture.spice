@@ -1,0 +1,25 @@
+* channel under test with the bench's sources and loads
+* The deck sets range_high, cal_on and ramp (0 or 1) with .param, and drives tp_drive and the charge itself.
+* With ramp = 1 the supply and the bias current rise from zero in 10 us.
+Vdd vdd 0 PWL(0 {vdd*(1-ramp)} 10u {vdd})
+Vbench vbench 0 PWL(0 {vdd*(1-ramp)} 10u {vdd})
+Ibias vbench ibias PWL(0 {20u*(1-ramp)} 10u 20u)
+
+* detector
+Cdet in 0 150p
+
+* range and cal through a driver's resistance
+Vrange range_drive 0 {range_high*vdd}
+Rrange range_drive range 1k
+Vcal cal_drive 0 {cal_on*vdd}
+Rcal cal_drive cal 1k
+
+* test pulse through 50 ohm
+Rtp tp_drive tp 50
+
+Xdut in tp cal range ibias outp outn vdd 0 channel
+
+* ADC driver load
+Cloadp outp 0 5p
+Cloadn outn 0 5p
+Rload outp outn 100k

@@ -1,0 +1,26 @@
+* power: supply and bias-input power at idle, from a transient after a converged operating point
+.param range_high=0 cal_on=0 ramp=0
+.include ../cells/csa.spice
+.include ../cells/channel.spice
+.include fixture.spice
+
+Idet in 0 0
+Vtp tp_drive 0 0
+
+.options method=gear reltol=1e-4
+.save v(vdd) i(vdd) i(vbench)
+
+.control
+op
+tran 10n 10u 0 100n
+let supply_current = 0 - i(vdd)
+let bias_current = 0 - i(vbench)
+meas tran supply_avg AVG supply_current from=5u to=10u
+meas tran bias_avg AVG bias_current from=5u to=10u
+meas tran supply_volts AVG v(vdd) from=5u to=10u
+let power_mw = supply_volts * (supply_avg + bias_avg) * 1000
+let supply_ma = supply_avg * 1000
+echo "supply_ma = $&supply_ma"
+echo "power_mw = $&power_mw"
+.endc
+.end

@@ -1,0 +1,79 @@
+* transfer: peaks, peaking times and tau_f for eight charges in each range
+.param range_high=0 cal_on=0 ramp=0
+.include ../cells/csa.spice
+.include ../cells/channel.spice
+.include fixture.spice
+
+* 10 ns current pulse of electrons, set per run
+Idet in 0 PULSE(0 0 1u 1n 1n 9n 1)
+Vtp tp_drive 0 0
+
+.options method=gear reltol=1e-4
+.save v(vdd) v(outp) v(outn) v(xdut.out)
+
+.control
+op
+let supply_now = v(vdd)
+set supply = "$&supply_now"
+destroy all
+echo "range charge_fc peak_v" > transfer_peaks.txt
+
+foreach range 0 1
+  let range_level = $range * $supply
+  alter vrange dc = $&range_level
+  let scale = 1 + 3 * $range
+
+  foreach step 1 2 3 4 5 6 7 8
+    let charge = $step * 12.5e-15 * scale
+    let level = charge / 10n
+    alter @idet[pulse] = [ 0 $&level 1u 1n 1n 9n 1 ]
+    tran 2n 6u 0 5n
+    let diff = v(outp) - v(outn)
+    meas tran base AVG diff from=0.6u to=1u
+    meas tran top MAX diff from=1u to=6u
+    meas tran bottom MIN diff from=1u to=6u
+    meas tran t_top MAX_AT diff from=1u to=6u
+    let rise = top - base
+    let fall = base - bottom
+
+    * wrong polarity shows as a negative peak
+    if fall gt rise
+      let peak = 0 - fall
+    else
+      let peak = rise
+    end
+    let charge_fc = charge * 1e15
+    echo "$range $&charge_fc $&peak" >> transfer_peaks.txt
+
+    if $step = 8
+      * peaking time from the middle of the current pulse
+      let tpeak_us = (t_top - 1.0055u) * 1e6
+      if $range = 0
+        echo "peak_fs_low_v = $&peak"
+        echo "tpeak_low_us = $&tpeak_us"
+      else
+        echo "peak_fs_high_v = $&peak"
+        echo "tpeak_high_us = $&tpeak_us"
+      end
+    end
+    destroy all
+  end
+
+  * tau_f from the decay of the charge amplifier's output after a full-scale pulse
+  let charge = 100e-15 * scale
+  let level = charge / 10n
+  alter @idet[pulse] = [ 0 $&level 1u 1n 1n 9n 1 ]
+  tran 20n 125u 0 1u
+  meas tran out_base AVG v(xdut.out) from=0.6u to=1u
+  meas tran out_early FIND v(xdut.out) AT=21u
+  meas tran out_late FIND v(xdut.out) AT=121u
+  let tau_us = 100 / ln((out_early - out_base) / (out_late - out_base))
+  if $range = 0
+    echo "tau_f_us = $&tau_us"
+  else
+    echo "tau_f_high_us = $&tau_us"
+  end
+  destroy all
+end
+.endc
+.end
