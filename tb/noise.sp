@@ -8,7 +8,6 @@
 Idet in 0 DC 0 AC 1 PULSE(0 5u 1u 1n 1n 9n 1)
 Vtp tp_drive 0 0
 
-.options method=gear reltol=1e-4
 
 .control
 op

@@ -7,8 +7,7 @@
 Idet in 0 0
 Vtp tp_drive 0 0
 
-.options method=gear reltol=1e-4
-.save v(outp) v(outn)
+.save v(outp) v(outn) v(xdut.s) v(xdut.vref) v(xdut.vref_q) v(xdut.xshaper.stage1)
 
 .control
 op
@@ -20,5 +19,17 @@ let baseline_mv = base * 1000
 let wander_mv = wander * 1000
 echo "baseline_mv = $&baseline_mv"
 echo "baseline_wander_mv = $&wander_mv"
+
+* each stage's share, for the datasheet
+let stage1_shift = v(xdut.xshaper.stage1) - v(xdut.vref_q)
+let s_shift = v(xdut.s) - v(xdut.vref)
+meas tran stage1_avg AVG stage1_shift from=10u to=20u
+meas tran s_avg AVG s_shift from=10u to=20u
+let stage1_mv = stage1_avg * 1000
+let s_mv = s_avg * 1000
+let buffer_mv = baseline_mv - 2 * s_mv
+echo "stage1_offset_mv = $&stage1_mv"
+echo "s_offset_mv = $&s_mv"
+echo "buffer_offset_mv = $&buffer_mv"
 .endc
 .end

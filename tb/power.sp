@@ -7,7 +7,6 @@
 Idet in 0 0
 Vtp tp_drive 0 0
 
-.options method=gear reltol=1e-4
 .save v(vdd) i(vdd) i(vbench)
 
 .control

@@ -8,7 +8,6 @@
 Vtp tp_drive 0 PWL(0 50m 1u 50m 1.02u 0)
 Idet in 0 0
 
-.options method=gear reltol=1e-4
 .save v(vdd) v(outp) v(outn)
 
 .control

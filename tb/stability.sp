@@ -8,4 +8,3 @@
 Idet in 0 0
 Vtp tp_drive 0 0
 
-.options method=gear reltol=1e-4

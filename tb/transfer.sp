@@ -8,7 +8,6 @@
 Idet in 0 PULSE(0 0 1u 1n 1n 9n 1)
 Vtp tp_drive 0 0
 
-.options method=gear reltol=1e-4
 .save v(vdd) v(outp) v(outn) v(xdut.out)
 
 .control

@@ -7,3 +7,5 @@ Both act like an extra feedback capacitance of about 25 fF that is the same in b
 The filter was there because the unfiltered reference branch added 0.24 nV/rtHz at 300 kHz.
 We now drive the cascode gate from the filtered sink gate through an NMOS follower at 10 uA, which is both quiet and low impedance, and lengthened the cascodes.
 The deficit is 0.25% and the gain ratio 4.006 at typical.
+
+Figures are from the block bench `tb/blocks/csa.sp` on the schematic, at typical unless a corner is named; the corner runs swapped its corner file.

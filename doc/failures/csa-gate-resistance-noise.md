@@ -7,3 +7,5 @@ A real array of 480 fingers strapped in metal has far less gate resistance, so t
 We split the device into 16 instances of 300 um with 30 um fingers, which is how the array is drawn anyway.
 The input device now contributes 0.94 nV/rtHz at 300 kHz (channel 0.61, 1/f 0.58, induced gate noise 0.33), and the total is 1.01 nV/rtHz in the low range.
 The extracted layout has to keep the gate connection as strapped as the schematic assumes, otherwise this noise returns.
+
+Figures are from the block bench `tb/blocks/csa.sp` on the schematic, at typical unless a corner is named; the corner runs swapped its corner file.

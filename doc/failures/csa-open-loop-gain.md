@@ -5,3 +5,5 @@ The cascoded sink sat with only 0.22 V across its bottom device, right at its sa
 We raised the drop across the sink to 0.3 V (15 kOhm in the reference branch of the wide-swing mirror) and lengthened the cascodes (NMOS 2 um, PMOS 1.5 um).
 The gain is now 98.7 dB at typical, 100.9 dB at the slow corner and 93.3 dB at the fast corner.
 The sink still has only about 0.04 V of margin over its saturation voltage at the fast corner, where `out` sits at 0.58 V.
+
+Figures are from the block bench `tb/blocks/csa.sp` on the schematic, at typical unless a corner is named; the corner runs swapped its corner file.

@@ -6,3 +6,5 @@ Stage 2 runs the same core at a feedback factor near 0.6, because C2 dominates t
 We raised the nulling resistor from 3 to 5 kOhm, which moves the Miller zero into the left half plane near the crossover.
 Beyond about 7 kOhm the zero flattens the loop gain and the crossover runs out past 100 MHz, where the margin collapses, so 5 kOhm keeps room for the rppd spread.
 Stage 2 now has 73 degrees at typical, 66 at the fast corner and 82 at the slow one.
+
+Figures are from the block bench `tb/blocks/shaper.sp` on the schematic, at typical unless a corner is named; the corner runs swapped its corner file.

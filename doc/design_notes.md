@@ -1,0 +1,53 @@
+# Design notes: where the channel departs from the plan
+
+The channel keeps the plan's blocks and ports. The points below are where the built circuit differs from the
+plan's values, with the reason for each. Figures are from the schematic, in the runs named.
+
+## Shaper input capacitor and RC products
+
+Ca is 10 pF instead of 20 pF (Ca' 0.714 pF, Ra 544 kOhm, gain still 14), and every RC product is 0.389 us
+instead of 0.41 us. With 20 pF the charge amplifier's low range rose in about 150 ns instead of 50 ns, which
+pushed the slow corner's peaking time past 1.25 us and cost the low range up to 2.2% of its peak at the fast
+corner, enough to move the gain ratio under 3.92. `doc/failures/channel-peaking-and-ratio.md` has the numbers.
+Stage 2 now uses R1 = 36.9 kOhm, R2 = R3 = 100 kOhm, C1 = 9.15 pF and C2 = 1.65 pF. C1 returns to `vss`
+rather than `vref_q`, so that its signal current does not disturb the high-impedance quiet reference.
+
+The shaper amplifiers' input pairs are 400/2 um (800 um² a side), twice the plan's minimum. With 400 um² the
+baseline offset reached -19.4 mV (mean minus 3 sigma of 30 samples) at the fast corner, because stage 2's
+offset reaches the output with a gain of 7.4. With 800 um² it is -15.4 mV
+(`signoff sim signoff/channel.toml offset --corner fast`, schematic).
+
+## Charge amplifier
+
+The input device is 16 instances of 300/1 um (4800 um in all). The kit adds a fixed gate resistance to each
+instance, so one instance of 4800 um overstates the gate-resistance noise that a strapped array has
+(`doc/failures/csa-gate-resistance-noise.md`). The PMOS cascode gate is driven by an NMOS follower from the
+filtered sink gate, because a filtered high-impedance cascode gate coupled the output step back into `in`
+(`doc/failures/csa-cascode-gate-coupling.md`). The source's 300 ohm degeneration puts `ibp` about 2 V below
+`vdd`, so the bias block's sink must work down to 0.8 V at the slow corner. No capacitor on `out` was needed
+for stability with `in` open.
+
+## Output buffer and bias
+
+The buffer's closed-loop bandwidth is 1.2 MHz at typical rather than the 1.6 MHz of its RC pole. We traded the
+last 0.4 MHz for lower amplifier noise (`doc/failures/buffer-noise.md`), which adds 15 to 40 ns to the peaking
+time. The common-mode loop senses the outputs outside the amplifier core, so that the stability bench can break
+it at the core's outputs.
+
+`vref` comes from a 20-unit rppd divider through an NMOS follower whose gate is lifted by a matched diode at
+the tap, so the follower's Vgs cancels and `vref` sits within 5 mV of 0.45 vdd. `vref_q` is 12 MOhm of rhigh
+with 79 pF, a pole of 167 Hz at typical. The bias block holds about 0.1 mm² of MIM for these two filters,
+which the plan did not count.
+
+## Supply current
+
+At 3.3 V and typical the channel draws 3.16 mA from `vdd` plus the 20 uA bias input, 10.5 mW against the
+14 mW limit (`signoff sim signoff/channel.toml power --corner tt`). The charge amplifier takes 2.23 mA, the
+shaper 0.44 mA, the buffer 0.34 mA and the bias block 0.15 mA (block benches).
+
+## Simulation aids
+
+Every bench runs with `rshunt=1e13` and `pivrel=1e-2`, and the bench fixture gives `.nodeset` guesses for the
+main nodes. Without them, a few mismatch samples at the slow and typical corners found no operating point, and
+in one the transient operating point stopped before the 12 MOhm `vref_q` filter had settled, so the channel
+sat in a false state. The 1e13 ohm shunts move the baseline by about 0.04 mV.
