@@ -127,7 +127,7 @@ def build_deck(header, cells, bench):
                 continue
             line = f".include {(bench.parent / target).resolve()}"
         body.append(line)
-    control = [".control", "set wr_singlescale", "op", "let supply_now = v(vdd)", 'set supply = "$&supply_now"', "destroy all"]
+    control = [".control", "optran 1 1 1 10u 20m 0", "set wr_singlescale", "op", "let supply_now = v(vdd)", 'set supply = "$&supply_now"', "destroy all"]
     for loop in LOOPS:
         control += loop_commands(loop)
     control += [".endc", ".end"]

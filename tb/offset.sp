@@ -10,6 +10,8 @@ Vtp tp_drive 0 0
 .save v(outp) v(outn) v(xdut.s) v(xdut.vref) v(xdut.vref_q) v(xdut.xshaper.stage1)
 
 .control
+* where Newton and stepping fail, the transient operating point runs 20 ms so that the ms filters settle
+optran 1 1 1 10u 20m 0
 op
 tran 10n 20u 0 100n
 let diff = v(outp) - v(outn)

@@ -10,6 +10,8 @@ Vtp tp_drive 0 0
 .save v(vdd) i(vdd) i(vbench)
 
 .control
+* where Newton and stepping fail, the transient operating point runs 20 ms so that the ms filters settle
+optran 1 1 1 10u 20m 0
 op
 tran 10n 10u 0 100n
 let supply_current = 0 - i(vdd)

@@ -10,6 +10,8 @@ Vtp tp_drive 0 0
 .save v(outp) v(outn)
 
 .control
+* where Newton and stepping fail, the transient operating point runs 20 ms so that the ms filters settle
+optran 1 1 1 10u 20m 0
 tran 1u 25m 0 20u
 let diff = v(outp) - v(outn)
 set wr_singlescale

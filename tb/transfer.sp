@@ -11,6 +11,8 @@ Vtp tp_drive 0 0
 .save v(vdd) v(outp) v(outn) v(xdut.out)
 
 .control
+* where Newton and stepping fail, the transient operating point runs 20 ms so that the ms filters settle
+optran 1 1 1 10u 20m 0
 op
 let supply_now = v(vdd)
 set supply = "$&supply_now"
