@@ -5,7 +5,7 @@ CONFIG := signoff/channel.toml
 TYPICAL := transfer noise power
 TOOLS := ngspice $(SIGNOFF) $(PYTHON) patch
 
-.PHONY: all typical test tools pytest signoff blocks
+.PHONY: all typical test tools pytest signoff blocks overrange
 
 all: typical
 
@@ -37,6 +37,10 @@ test: pytest signoff
 
 # block benches, outside sign-off
 blocks: tools
-	@for deck in tb/blocks/*.sp; do \
+	@for deck in $$(ls tb/blocks/*.sp | grep -v overrange); do \
 	  echo "== $$deck"; (cd tb/blocks && ngspice -b $$(basename $$deck)) || exit 1; \
 	done
+
+# twice full scale in each range, each stage's excursion
+overrange: tools
+	cd tb/blocks && ngspice -b overrange.sp | grep "^range [01] "

@@ -4,7 +4,8 @@ Design review of the channel plan
 The plan was reviewed before any transistor was sized, by reviewers who saw only the specification, the locked
 limits and the plan. They worked concrete cases by hand and reported only faults they could show. The table
 keeps each finding with the fix that went into the plan and the bench or run that now covers it. A second
-review of the plan added the last row. Figures are from the schematic runs named in each row.
+review of the plan added the last row. Figures are from the schematic, in the sign-off run ``signoff run signoff/channel.toml`` unless a row names
+another run.
 
 .. list-table::
    :header-rows: 1
@@ -20,36 +21,41 @@ review of the plan added the last row. Figures are from the schematic runs named
        scale, so full scale and nonlinearity fail in both ranges.
      - high
      - Stage 1 gain 14, the remaining gain of 2.7 in a multiple-feedback two-pole stage 2.
-     - ``transfer`` at every corner. One run at twice full scale (``make overrange``, typical, schematic):
-       stage 1 falls by 0.93 V (low range) and 1.12 V (high range) from 1.49 V, ``s`` rises by 0.99 and
-       1.00 V, each output moves by 0.95 to 0.98 V and the differential peak is 1.92 and 1.94 V, twice the
-       full-scale peak within 0.1%. Nothing clips at typical.
+     - ``transfer`` at every corner. Runs at twice full scale outside CI (``make overrange`` at typical, and the
+       same deck with the slow corner's models, 3.0 V and -40 C), schematic. At typical stage 1 falls by
+       1.05 V (low range) and 1.18 V (high range) from 1.49 V, ``s`` rises by 1.04 and 1.05 V, and the
+       differential peak is 2.003 and 2.014 V. At the slow corner stage 1 falls by 1.00 and 1.10 V from
+       1.35 V, ``s`` rises by 0.94 and 0.95 V and the differential peak is 1.823 and 1.829 V. In every case
+       the peak is twice the full-scale peak within 0.1%, so nothing clips.
    * - 2
      - Noise added after the shaper (the buffer's resistors over a 10 MHz band) was not budgeted and gives about
        990 e in the high range at 85 C.
      - high
      - Buffer of 25 and 50 kOhm with 2 pF across each feedback resistor, and a post-shaper line in the budget.
-     - ``noise`` prints each block's share. The share after the shaper is 643 e in the high range at the fast
-       corner, over the plan's 280 e line; the high range totals 1691 e there, inside 1800 e.
+     - ``noise`` prints each block's share. The share after the shaper is 644 e in the high range at the fast
+       corner, over the plan's 280 e line; the high range totals 1667 e there, inside 1800 e.
    * - 3
      - The 2.2 mA PMOS source mirrors ``ibias`` with a ratio of up to 110, so the reference noise appears in the
        input branch and ENC reaches 1170 to 2620 e.
      - high
      - Gates of the source and the sink low-passed locally (rhigh and MIM, poles at 420 and 840 Hz).
-     - ``noise``: the source and sink share is 403 e (low range) and 421 e (high range) at the fast corner,
-       above the plan's 260 e line and inside the total.
+     - ``noise``: the source and sink share (with their references and gate filters) is 404 e (low range)
+       and 422 e (high range) at the fast corner, above the plan's 260 e line and inside the total.
    * - 4
      - With tau = 0.455 us and the amplifiers' delay, peaking reaches 1.25 to 1.27 us at the slow corner.
      - high
      - RC products of 0.41 us in the plan. The built channel needed 0.389 us, because the charge amplifier
        rises more slowly than planned (see ``doc/failures/channel-peaking-and-ratio.md``).
-     - ``transfer`` peaking rows at every corner: 0.82 to 1.18 us.
+     - ``transfer`` peaking rows at every corner: 0.82 to 1.18 us. The crossing runs outside CI are not
+       done yet and are listed as ``crossings`` in ``signoff/pending``.
    * - 5
      - tau_f = 140 us gives 82.6 us at the fast corner, below 100 times the peaking time.
      - medium
      - tau_f = 170 us from 9.44 MOhm rhigh units, 9 and 3 in series.
-     - ``transfer`` prints ``tau_f_us`` and ``tau_f_high_us`` at every corner (174 and 167 us at typical);
-       ``startup`` row.
+     - ``transfer`` prints ``tau_f_us`` and ``tau_f_high_us`` at every corner: 174 and 167 us at typical,
+       84.5 and 94.6 us at the fast corner. The effective decay of the low range there is just under 100 times
+       its 0.855 us peaking time, although R times Cf of the kit's values is 100 us; listed as ``tau_f_fast``.
+       ``startup`` row: 8.7 ms at the slow corner.
    * - 6
      - A rising test-pulse step injects charge of the holes' sign and saturates stage 1.
      - medium
@@ -62,13 +68,13 @@ review of the plan added the last row. Figures are from the schematic runs named
        value.
      - medium
      - Budgeted. Each resistor is built of separate 9.44 MOhm unit instances with bodies to ``vss``.
-     - ``noise``: the feedback resistors give 190 e (low) and 268 e (high) at the fast corner, as budgeted.
+     - ``noise``: the feedback resistors give 190 e (low) and 269 e (high) at the fast corner, as budgeted.
    * - 8
      - With ``in`` open the high range's loop crosses near the fold node's pole and keeps about 40 degrees.
      - medium
      - Stability with ``in`` open is printed in both ranges; no capacitor on ``out`` was needed.
-     - ``stability`` prints ``pm_csa_open_low_deg`` and ``pm_csa_open_high_deg`` (65 and 46 degrees at the
-       fast corner). These have no row.
+     - ``stability`` prints ``pm_csa_open_low_deg`` and ``pm_csa_open_high_deg``: at least 65 and 44 degrees
+       over the three corners. These have no row.
    * - 9
      - The input device's thermal noise is 0.66 nV/rtHz, not 0.55 nV/rtHz.
      - low

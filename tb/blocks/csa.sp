@@ -8,7 +8,7 @@
 
 .param qdet=0 tph=0 rng=0 calv=0 cdl=150p
 
-* copy of csa with a loop probe between the core output and out
+* copy of csa with a loop probe between the core output and out; keep it in step with cells/csa.spice
 .subckt csa_probe in out amp range cal tp vdd vss ibp ibn
 Xamp in amp vdd vss ibp ibn csa_amp
 Xfeedback in out range cal tp vdd vss csa_feedback
@@ -31,7 +31,7 @@ Cdet in det 150p
 Vdet det 0 DC 0 AC 0
 Idet in 0 PULSE(0 {qdet/10n} 1u 1n 1n 9n 1)
 Xcsa in out range cal tp vdd 0 ibp ibn csa
-Cload out ac 20p
+Cload out ac 10p
 
 * loop probe copies, one for voltage and one for current injection
 Vdd_loop vdd_loop 0 3.3
@@ -40,14 +40,14 @@ Iibn_vloop 0 ibn_vloop 20u
 Cdet_vloop in_vloop 0 {cdl}
 Xvloop in_vloop out_vloop amp_vloop range cal tp vdd_loop 0 ibp_vloop ibn_vloop csa_probe
 Vprobe_v out_vloop amp_vloop DC 0 AC 1
-Cload_vloop out_vloop ac 20p
+Cload_vloop out_vloop ac 10p
 Iibp_iloop ibp_iloop 0 20u
 Iibn_iloop 0 ibn_iloop 20u
 Cdet_iloop in_iloop 0 {cdl}
 Xiloop in_iloop out_iloop amp_iloop range cal tp vdd_loop 0 ibp_iloop ibn_iloop csa_probe
 Vprobe_i out_iloop amp_iloop DC 0 AC 0
 Iprobe_i 0 out_iloop DC 0 AC 1
-Cload_iloop out_iloop ac 20p
+Cload_iloop out_iloop ac 10p
 
 .control
 set noaskquit

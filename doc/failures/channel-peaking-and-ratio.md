@@ -9,4 +9,4 @@ The slow rise delays the peak and costs the low range about 1.2% of its peak at 
 We halved Ca to 10 pF (Ca' 0.714 pF, Ra 544 kOhm, still a gain of 14), which takes the loop to 4.3 MHz, and shortened every RC product to 0.389 us.
 Stage 2 keeps two equal real poles with R1 = 36.9 kOhm, C1 = 9.15 pF and C2 = 1.65 pF, and its gain rises by 3% to centre full scale.
 After the change the gain ratio reads 3.976 at typical, 3.986 at the slow corner and 3.955 at the fast corner, and the low range peaks at 1.013, 1.182 and 0.859 us (runs of `signoff sim signoff/channel.toml ratio|transfer --corner C`, schematic).
-The price is stage 1 noise: Ra's current noise now reaches the charge amplifier's output through 10 pF instead of 20 pF, and the high range reads 1691 e at the fast corner.
+The price is stage 1 noise: Ra's current noise now reaches the charge amplifier's output through 10 pF instead of 20 pF, and the high range read 1691 e at the fast corner (1667 e once the shaper input pairs were doubled, see `doc/design_notes.md`).
