@@ -36,8 +36,10 @@ it at the core's outputs.
 
 `vref` comes from a 20-unit rppd divider through an NMOS follower whose gate is lifted by a matched diode at
 the tap, so the follower's Vgs cancels and `vref` sits within 5 mV of 0.45 vdd. `vref_q` is 12 MOhm of rhigh
-with 79 pF, a pole of 167 Hz at typical. The bias block holds about 0.1 mm² of MIM for these two filters,
-which the plan did not count.
+with 79 pF, a pole of 167 Hz at typical. Its noise is 1.5 nV/rtHz at 50 kHz at typical but 2.25 nV/rtHz at
+the fast corner, over the plan's 2 nV/rtHz (`tb/blocks/bias.sp`, schematic); the bias block's whole share of
+the ENC is 259 e in the high range at the fast corner (`noise` bench). The bias block holds about 0.1 mm² of
+MIM for these two filters, which the plan did not count.
 
 ## Supply current
 
@@ -50,4 +52,7 @@ shaper 0.44 mA, the buffer 0.34 mA and the bias block 0.15 mA (block benches).
 Every bench runs with `rshunt=1e13` and `pivrel=1e-2`, and the bench fixture gives `.nodeset` guesses for the
 main nodes. Without them, a few mismatch samples at the slow and typical corners found no operating point, and
 in one the transient operating point stopped before the 12 MOhm `vref_q` filter had settled, so the channel
-sat in a false state. The 1e13 ohm shunts move the baseline by about 0.04 mV.
+sat in a false state. The 1e13 ohm shunts move the baseline by about 0.04 mV. Every deck also sets `optran`
+so that, where Newton iteration and gmin and source stepping all fail, ngspice's transient operating point runs
+for 20 ms instead of its default 10 us, long enough for the 12 MOhm filters to settle. In the sign-off run
+two mismatch runs (ratio and offset) reach their operating point this way, and signoff prints a note for each.
