@@ -10,7 +10,7 @@ from scipy.optimize import brentq
 from measure.common import MeasureError
 from measure.loopgain import phase_margin
 from measure.netlist import insert_probe
-from measure.stability import Loop, Probe, loop_commands, loop_gain, read_sweep
+from measure.stability import LOOPS, ROOT, Loop, Probe, build_deck, loop_commands, loop_gain, main, read_sweep
 
 CASES = Path(__file__).parent / "cases"
 
@@ -66,3 +66,33 @@ def test_garbled_sweep_fails(tmp_path):
     (tmp_path / "pm_deg.txt").write_text("1 2 3 x 5\n2 2 3 4 5\n")
     with pytest.raises(MeasureError, match="garbled"):
         read_sweep(tmp_path / "pm_deg.txt", 2)
+
+
+def test_deck_has_every_probe(tmp_path):
+    cells = """.subckt shaper out s vref_q vdd vss ibp
+Xamp1 vref_q sum1 stage1 vdd vss ibp shaper_amp
+Xamp2 vref_q sum2 s vdd vss ibp shaper_amp
+.ends
+.subckt out_buffer s vref outp outn vdd vss ibp
+Xamp sump sumn outp outn cmfb bn vdd vss buffer_amp
+.ends
+"""
+    deck = build_deck(tmp_path / "header.spice", cells, ROOT / "tb/stability.sp").splitlines()
+    for name in ("Vprobe_csa_out", "Vprobe_shaper1_stage1", "Vprobe_shaper2_s", "Vprobe_buffer_outp", "Vprobe_buffer_outn"):
+        assert sum(line.startswith(name + " ") for line in deck) == 1
+    assert "Xamp vref_q sum2 s_amp vdd vss ibp shaper_amp" not in deck
+    assert "Xamp2 vref_q sum2 s_amp vdd vss ibp shaper_amp" in deck
+    assert f".include {(ROOT / 'tb/fixture.spice').resolve()}" in deck
+    assert sum(line.startswith("wrdata pm_") for line in deck) == len(LOOPS)
+
+
+def test_deck_without_a_probed_block_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no subcircuit shaper"):
+        build_deck(tmp_path / "header.spice", "", ROOT / "tb/stability.sp")
+
+
+def test_main_without_the_signoff_files_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
+    with pytest.raises(MeasureError, match="SIGNOFF_NETLIST"):
+        main()
