@@ -38,7 +38,8 @@ another run.
      - The 2.2 mA PMOS source mirrors ``ibias`` with a ratio of up to 110, so the reference noise appears in the
        input branch and ENC reaches 1170 to 2620 e.
      - high
-     - Gates of the source and the sink low-passed locally (rhigh and MIM, poles at 420 and 840 Hz).
+     - Gates of the source and the sink low-passed locally (rhigh and MIM, poles at 420 and 840 Hz from the
+       kit's typical values).
      - ``noise``: the source and sink share (with their references and gate filters) is 404 e (low range)
        and 422 e (high range) at the fast corner, above the plan's 260 e line and inside the total.
    * - 4
@@ -79,13 +80,14 @@ another run.
      - The input device's thermal noise is 0.66 nV/rtHz, not 0.55 nV/rtHz.
      - low
      - Width chosen by ``.noise``: 4800 um as 16 instances of 300 um, because the kit's per-instance gate
-       resistance made a single instance read 1.58 nV/rtHz.
+       resistance made a single instance read 1.58 nV/rtHz (``tb/blocks/csa.sp``, typical, schematic).
      - ``noise``, input device share.
    * - 10
      - A 1.0 V differential peak is 0.5 V on each output, and the buffer's reference resistor draws about 7 uA
        of signal current from ``vref``.
      - low
-     - Buffer sized for 0.5 V a side at 3.0 V and -40 C; ``vref`` driven by a follower with about 380 ohm.
+     - Buffer sized for 0.5 V a side at 3.0 V and -40 C; ``vref`` driven by a follower with about 380 ohm
+       (``tb/blocks/bias.sp``, typical, schematic).
      - ``transfer`` at the slow corner; ``tb/blocks/out_buffer.sp`` and ``tb/blocks/bias.sp``.
    * - 11
      - The only sign-off configuration is of kind models, so ENC and gain ratio can pass on the schematic while

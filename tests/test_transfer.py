@@ -65,3 +65,10 @@ def test_no_run_folder_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_DIR"):
         main()
+
+
+def test_worst_deviation_either_sign():
+    # +0.04 at 1 fC and -0.02 at 2 fC leave residuals of 0.032 and -0.022 against a fitted full scale of 2.982
+    assert inl_percent([0, 1, 2, 3], [0, 1.04, 1.98, 3]) == pytest.approx(100 * 0.032 / 2.982, rel=1e-9)
+    # the same deviations the other way round: -0.022 and 0.032 against 3.018
+    assert inl_percent([0, 1, 2, 3], [0, 0.98, 2.04, 3]) == pytest.approx(100 * 0.032 / 3.018, rel=1e-9)

@@ -1,4 +1,5 @@
 * csa block testbench
+* The loop gains are measured in the channel by the stability bench.
 .include corner_tt.spice
 .include ../../cells/csa_amp.spice
 .include ../../cells/csa_feedback.spice
@@ -6,15 +7,7 @@
 .temp 27
 .options method=gear reltol=1e-4 noinit
 
-.param qdet=0 tph=0 rng=0 calv=0 cdl=150p
-
-* copy of csa with a loop probe between the core output and out; keep it in step with cells/csa.spice
-.subckt csa_probe in out amp range cal tp vdd vss ibp ibn
-Xamp in amp vdd vss ibp ibn csa_amp
-Xfeedback in out range cal tp vdd vss csa_feedback
-Cwire_in in vss 0.5p ; wire load
-Cwire_out out vss 0.3p ; wire load
-.ends csa_probe
+.param qdet=0 tph=0 rng=0 calv=0
 
 * controls
 Vrange range 0 {rng}
@@ -29,25 +22,9 @@ Iibp ibp 0 20u
 Iibn 0 ibn 20u
 Cdet in det 150p
 Vdet det 0 DC 0 AC 0
-Idet in 0 PULSE(0 {qdet/10n} 1u 1n 1n 9n 1)
+Idet in 0 DC 0 AC 1 PULSE(0 {qdet/10n} 1u 1n 1n 9n 1)
 Xcsa in out range cal tp vdd 0 ibp ibn csa
 Cload out ac 10p
-
-* loop probe copies, one for voltage and one for current injection
-Vdd_loop vdd_loop 0 3.3
-Iibp_vloop ibp_vloop 0 20u
-Iibn_vloop 0 ibn_vloop 20u
-Cdet_vloop in_vloop 0 {cdl}
-Xvloop in_vloop out_vloop amp_vloop range cal tp vdd_loop 0 ibp_vloop ibn_vloop csa_probe
-Vprobe_v out_vloop amp_vloop DC 0 AC 1
-Cload_vloop out_vloop ac 10p
-Iibp_iloop ibp_iloop 0 20u
-Iibn_iloop 0 ibn_iloop 20u
-Cdet_iloop in_iloop 0 {cdl}
-Xiloop in_iloop out_iloop amp_iloop range cal tp vdd_loop 0 ibp_iloop ibn_iloop csa_probe
-Vprobe_i out_iloop amp_iloop DC 0 AC 0
-Iprobe_i 0 out_iloop DC 0 AC 1
-Cload_iloop out_iloop ac 10p
 
 .control
 set noaskquit
@@ -107,44 +84,21 @@ let v_out = v(out)
 let v_fold = v(xcsa.xamp.fold)
 print idd_ma id_input_ma id_source_ma id_fold_ma v_in v_out v_fold gm_input_ms
 
-* loop gain by Tian's probe: low, high, each with the detector and with in open
-foreach k 0 1 2 3
+* open-loop gain: at 1 mHz the loop holds out = -A0 in
+foreach k 0 1
   if $k = 0
     set cfg = low
     alterparam rng=0
-    alterparam cdl=150p
   end
   if $k = 1
     set cfg = high
     alterparam rng=3.3
   end
-  if $k = 2
-    set cfg = low_open
-    alterparam rng=0
-    alterparam cdl=1e-18
-  end
-  if $k = 3
-    set cfg = high_open
-    alterparam rng=3.3
-  end
   reset
-  ac dec 20 1m 1G
-  let vb1 = v(out_vloop)
-  let i1 = -i(Vprobe_v)
-  let vb2 = v(out_iloop)
-  let i2 = -i(Vprobe_i)
-  * return ratio from the two injections, solved for the amplifier and load admittances
-  let loop = -(i2 + vb1)*vb1/(vb1*vb1 + i1*vb2)
-  let loop_mag = mag(loop)
-  let loop_ph = 180/pi*cph(loop)
-  meas ac f_cross when loop_mag=1 fall=last
-  meas ac ph_cross find loop_ph at=f_cross
-  let pm_{$cfg}_deg = 180 + ph_cross
-  let fc_{$cfg}_mhz = f_cross/1e6
-  let a0_{$cfg}_db = db(loop_mag[0])
-  print pm_{$cfg}_deg fc_{$cfg}_mhz a0_{$cfg}_db
+  ac lin 1 1m 1m
+  let a0_{$cfg}_db = db(v(out)/v(in))
+  print a0_{$cfg}_db
 end
-alterparam cdl=150p
 
 * input-referred series noise at 300 kHz
 alterparam rng=0

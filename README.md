@@ -51,8 +51,9 @@ the fixed seeds of that run.
 | Start-up after a 10 us supply ramp (ms) | at most 20 | 5.6 | 8.7 | 3.4 |
 | Model against transistors at 50 fC (%) | at most 3 | not built | | |
 
-The charge amplifier's phase margin with `in` open, which has no row, is 66 and 45 degrees in the low and
-high range (`stability` bench, pm_csa_open_low_deg and pm_csa_open_high_deg, lowest corner). The feedback
+The charge amplifier's phase margin with `in` open, which has no row, is at least 65.0 and 43.9 degrees in
+the low and high range, both lowest at the slow corner (`stability` bench, pm_csa_open_low_deg and
+pm_csa_open_high_deg). The feedback
 decays with an effective 174 us at typical and 84.5 us at the fast corner (`transfer` bench, tau_f_us), which
 is just under 100 times the fast corner's peaking time and stays on the open list.
 

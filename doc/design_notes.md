@@ -24,19 +24,21 @@ instance, so one instance of 4800 um overstates the gate-resistance noise that a
 (`doc/failures/csa-gate-resistance-noise.md`). The PMOS cascode gate is driven by an NMOS follower from the
 filtered sink gate, because a filtered high-impedance cascode gate coupled the output step back into `in`
 (`doc/failures/csa-cascode-gate-coupling.md`). The source's 300 ohm degeneration puts `ibp` about 2 V below
-`vdd`, so the bias block's sink must work down to 0.8 V at the slow corner. No capacitor on `out` was needed
+`vdd`, so the bias block's sink must work down to 0.8 V at the slow corner (`tb/blocks/csa.sp`, schematic).
+The open-loop gain is 98.4 dB in the low range and 97.6 dB in the high range at typical (same bench). No capacitor on `out` was needed
 for stability with `in` open.
 
 ## Output buffer and bias
 
-The buffer's closed-loop bandwidth is 1.2 MHz at typical rather than the 1.6 MHz of its RC pole. We traded the
+The buffer's closed-loop bandwidth is 1.2 MHz at typical rather than the 1.6 MHz of its RC pole
+(`tb/blocks/out_buffer.sp`, schematic). We traded the
 last 0.4 MHz for lower amplifier noise (`doc/failures/buffer-noise.md`), which adds 15 to 40 ns to the peaking
 time. The common-mode loop senses the outputs outside the amplifier core, so that the stability bench can break
 it at the core's outputs.
 
 `vref` comes from a 20-unit rppd divider through an NMOS follower whose gate is lifted by a matched diode at
-the tap, so the follower's Vgs cancels and `vref` sits within 5 mV of 0.45 vdd. `vref_q` is 12 MOhm of rhigh
-with 79 pF, a pole of 167 Hz at typical. Its noise is 1.5 nV/rtHz at 50 kHz at typical but 2.25 nV/rtHz at
+the tap, so the follower's Vgs cancels and `vref` sits within 5 mV of 0.45 vdd from 3.0 to 3.6 V. `vref_q`
+is 12 MOhm of rhigh with 79 pF, a pole of 167 Hz at typical (both from `tb/blocks/bias.sp`, schematic). Its noise is 1.5 nV/rtHz at 50 kHz at typical but 2.25 nV/rtHz at
 the fast corner, over the plan's 2 nV/rtHz (`tb/blocks/bias.sp`, schematic); the bias block's whole share of
 the ENC is 259 e in the high range at the fast corner (`noise` bench). The bias block holds about 0.1 mm² of
 MIM for these two filters, which the plan did not count.
@@ -52,7 +54,8 @@ shaper 0.44 mA, the buffer 0.34 mA and the bias block 0.15 mA (block benches).
 Every bench runs with `rshunt=1e13` and `pivrel=1e-2`, and the bench fixture gives `.nodeset` guesses for the
 main nodes. Without them, a few mismatch samples at the slow and typical corners found no operating point, and
 in one the transient operating point stopped before the 12 MOhm `vref_q` filter had settled, so the channel
-sat in a false state. The 1e13 ohm shunts move the baseline by about 0.04 mV. Every deck also sets `optran`
+sat in a false state. The 1e13 ohm shunts move the baseline by about 0.04 mV (two offset samples rerun by
+hand from the sign-off decks with and without them, schematic). Every deck also sets `optran`
 so that, where Newton iteration and gmin and source stepping all fail, ngspice's transient operating point runs
 for 20 ms instead of its default 10 us, long enough for the 12 MOhm filters to settle. In the sign-off run
 two mismatch runs (ratio and offset) reach their operating point this way, and signoff prints a note for each.
