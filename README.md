@@ -83,7 +83,7 @@ the results table. `make test` installs the Python packages, runs the measuremen
 `signoff run` whole on each configuration in `signoff/` and prints `signoff/pending`. CI runs `bash .ci/run`,
 which installs what is missing and then runs `make test`. `make blocks` runs the block benches in
 `tb/blocks/` with plain ngspice, and `make overrange` the twice-full-scale run. A whole `bash .ci/run` took
-119 s of wall time on 8 cores, in a clean clone with an empty HOME; the sign-off run is most of it.
+119 to 220 s of wall time on 8 cores over three runs in a clean clone with an empty HOME; the sign-off run is most of it.
 
 ## Tools
 
