@@ -3,9 +3,11 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 TYPICAL := transfer noise power
-TOOLS := ngspice $(SIGNOFF) $(PYTHON) patch
+TOOLS := ngspice magic $(SIGNOFF) $(PYTHON) patch
+PDK_ROOT ?= /opt/pdk
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test tools pytest signoff blocks overrange
+.PHONY: all typical test tools pytest signoff blocks overrange nodeset crossings layout picture
 
 all: typical
 
@@ -14,7 +16,7 @@ tools:
 	  command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not installed, see README.md"; exit 1; }; \
 	done
 
-typical: tools
+typical: tools layout
 	@for bench in $(TYPICAL); do \
 	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
 	done
@@ -25,7 +27,19 @@ pytest: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
 	$(PYTHON) -m pytest -q tests
 
-signoff: tools
+# the drawn core, from its script; Magic runs in build/ so that no cell files land in the sources
+layout: build/csa.gds
+
+build/csa.gds: layout/csa.tcl layout/fix_gds.py
+	@command -v magic >/dev/null 2>&1 || { echo "error: magic is not installed, see README.md"; exit 1; }
+	mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/csa.tcl > magic.log 2>&1 || { tail -20 magic.log; exit 1; }
+	$(PYTHON) layout/fix_gds.py build/csa.gds
+
+picture: layout
+	$(PYTHON) layout/picture.py
+
+signoff: tools layout
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -44,3 +58,13 @@ blocks: tools
 # twice full scale in each range, each stage's excursion
 overrange: tools
 	cd tb/blocks && ngspice -b overrange.sp | grep "^range [01] "
+
+# first guesses for the operating point, after a circuit change
+nodeset: tools
+	$(PYTHON) -m measure.nodeset
+
+# every channel bench at the crossings of the corners, outside sign-off
+CROSSINGS := cold_fast_passives,hot_low_supply,hot_low_supply_slow_passives,slow_mos_fast_passives,fast_mos_slow_passives
+crossings: tools
+	$(SIGNOFF) sim tb/crossings.toml transfer ratio noise stability power startup offset --corner $(CROSSINGS) --out build/crossings
+	$(PYTHON) -m measure.crossings build/crossings/spec > doc/crossings.md

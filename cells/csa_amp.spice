@@ -19,7 +19,6 @@ Xinput13 fold in vss vss sg13_hv_nmos w=300u l=1u ng=10
 Xinput14 fold in vss vss sg13_hv_nmos w=300u l=1u ng=10
 Xinput15 fold in vss vss sg13_hv_nmos w=300u l=1u ng=10
 Xinput16 fold in vss vss sg13_hv_nmos w=300u l=1u ng=10
-Cwire_fold fold vss 0.3p ; wire load
 
 * pmos reference, 20 uA
 Xref_r1 vdd pref1 vss rppd w=2u l=25.27u ; ten 3.3 kOhm units, 110 times the source degeneration
@@ -35,9 +34,28 @@ Xref_r10 pref9 pref vss rppd w=2u l=25.27u
 Xpref ibp ibp pref vdd sg13_hv_pmos w=15u l=2u ng=1 ; one finger of the source
 
 * source gate low-pass
-Xgp_r1 ibp gp1 vss rhigh w=0.5u l=57.64u b=49 ; 19 MOhm and 20 pF, 420 Hz
-Xgp_r2 gp1 gp vss rhigh w=0.5u l=57.64u b=49
-Xgp_c gp vdd cap_cmim w=115.5u l=115.5u
+Xgp_r1 ibp gp1 vss rhigh w=0.5u l=2915u ; 19 MOhm and 20 pF, 420 Hz
+Xgp_r2 gp1 gp vss rhigh w=0.5u l=2915u
+Xgp_c1 gp vdd cap_cmim w=25.77u l=25.77u ; 1 pF units, under the MIM area limit
+Xgp_c2 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c3 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c4 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c5 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c6 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c7 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c8 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c9 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c10 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c11 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c12 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c13 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c14 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c15 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c16 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c17 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c18 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c19 gp vdd cap_cmim w=25.77u l=25.77u
+Xgp_c20 gp vdd cap_cmim w=25.77u l=25.77u
 
 * pmos source, 2.2 mA
 Xsource1 fold gp psrc vdd sg13_hv_pmos w=150u l=2u ng=10 ; 110 fingers of the reference
@@ -76,9 +94,18 @@ Xref_casc nref ibn nmid vss sg13_hv_nmos w=40u l=2u ng=2
 Xnref nmid nref vss vss sg13_hv_nmos w=40u l=5u ng=4
 
 * sink gate low-pass
-Xgn_r1 nref gn1 vss rhigh w=0.5u l=57.64u b=49 ; 19 MOhm and 10 pF, 840 Hz
-Xgn_r2 gn1 gn vss rhigh w=0.5u l=57.64u b=49
-Xgn_c gn vss cap_cmim w=81.6u l=81.6u
+Xgn_r1 nref gn1 vss rhigh w=0.5u l=2915u ; 19 MOhm and 10 pF, 840 Hz
+Xgn_r2 gn1 gn vss rhigh w=0.5u l=2915u
+Xgn_c1 gn vss cap_cmim w=25.77u l=25.77u
+Xgn_c2 gn vss cap_cmim w=25.77u l=25.77u
+Xgn_c3 gn vss cap_cmim w=25.77u l=25.77u
+Xgn_c4 gn vss cap_cmim w=25.77u l=25.77u
+Xgn_c5 gn vss cap_cmim w=25.77u l=25.77u
+Xgn_c6 gn vss cap_cmim w=25.77u l=25.77u
+Xgn_c7 gn vss cap_cmim w=25.77u l=25.77u
+Xgn_c8 gn vss cap_cmim w=25.77u l=25.77u
+Xgn_c9 gn vss cap_cmim w=25.77u l=25.77u
+Xgn_c10 gn vss cap_cmim w=25.77u l=25.77u
 
 * cascoded sink, 0.2 mA
 Xsink_casc out ibn nsink vss sg13_hv_nmos w=400u l=2u ng=20

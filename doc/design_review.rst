@@ -4,8 +4,9 @@ Design review of the channel plan
 The plan was reviewed before any transistor was sized, by reviewers who saw only the specification, the locked
 limits and the plan. They worked concrete cases by hand and reported only faults they could show. The table
 keeps each finding with the fix that went into the plan and the bench or run that now covers it. A second
-review of the plan added the last row. Figures are from the schematic, in the sign-off run ``signoff run signoff/channel.toml`` unless a row names
-another run.
+review, of the drawn core and the model, added rows 11 to 18. Figures in rows 1 to 10 are from the first cut's
+schematic, in its sign-off run ``signoff run signoff/channel.toml``, unless a row names another run; the README
+has the current figures on the extracted core.
 
 .. list-table::
    :header-rows: 1
@@ -90,10 +91,59 @@ another run.
        (``tb/blocks/bias.sp``, typical, schematic).
      - ``transfer`` at the slow corner; ``tb/blocks/out_buffer.sp`` and ``tb/blocks/bias.sp``.
    * - 11
-     - The only sign-off configuration is of kind models, so ENC and gain ratio can pass on the schematic while
-       the drawn ``csa`` has an LVS error or too much wiring capacitance (20 fF between ``in`` and ``out``
-       lowers the ratio by 0.74%).
+     - The drawn ``csa`` could pass on the schematic alone, with no check of its DRC, LVS and extraction, and
+       20 fF between ``in`` and ``out`` would take the fast corner's gain ratio from 3.955 to about 3.926.
      - high
-     - A configuration of kind analog for the drawn ``csa`` (DRC, LVS, extraction), and the channel's noise
-       and ratio benches on the extracted ``csa``. Not built yet, because ``csa`` is not drawn yet.
-     - Listed in ``signoff/pending`` under ``csa_layout``.
+     - ``signoff/csa.toml`` of kind analog (DRC, LVS, extraction, the gain ratio of the core alone), and every
+       channel bench on the extracted core. The ratio was centred again on the extraction.
+     - ``signoff run signoff/csa.toml``; every row of ``signoff/channel.toml`` on the extracted core.
+   * - 12
+     - The 20 pF and 10 pF gate-filter capacitors cannot be drawn: the generator stops at 30 um a side, and
+       MIM.g allows 5625 um² a device.
+     - high
+     - Every capacitor of the core is a unit of 30 um or less, written as separate instances; the gate
+       filters are 20 and 10 units of 1 pF. The source gate's pole moved from 416.6 to 417.1 Hz (scratch run,
+       typical, schematic).
+     - DRC and LVS of ``csa``.
+   * - 13
+     - The bent 9.44 MOhm rhigh unit cannot be drawn: the generator ignores the bends and its snake option
+       extracts broken.
+     - high
+     - Every rhigh unit is one straight bar in the netlist (2915 um for the gate filters, 3644 um for the
+       feedback) and straight bars of 182.2 um joined in Metal1 in the drawing, which LVS merges in series.
+       An extracted feedback unit simulates 11.806 MOhm against the netlist's 11.800 MOhm (scratch run,
+       typical).
+     - LVS of ``csa``; ``transfer`` prints the feedback time constant over the peaking time at every corner.
+   * - 14
+     - The planted fault in ``csa_feedback`` stops failing once ``csa`` is extracted, because the
+       extraction comes from the unchanged drawing.
+     - medium
+     - The circuit fault moved to the shaper, which stays schematic: stage 1 gets the 1 pF unit as Ca'. The
+       layout has its own fault, a TopMetal1 strap that stops short of two high-range units.
+     - The faults check of both configurations (``spec:full_scale_low_typical`` and ``lvs``).
+   * - 15
+     - The stability bench breaks the charge amplifier's loop on its instance line in ``.subckt csa``, which
+       the flat extracted netlist does not have.
+     - medium
+     - On a flat ``csa`` the probe splits ``out`` at the amplifier's own transistors: MOS devices on ``out``
+       whose gate is neither ``range`` nor driven from it.
+     - Phase-margin rows on the extracted core; ``tests/test_netlist.py`` and ``tests/test_stability.py`` on
+       ``tests/cases/flat_csa.spice``.
+   * - 16
+     - A slip planted in a block that the model reads moves the model and the transistors together, so no
+       model row can catch it.
+     - medium
+     - The model's fault goes into the Verilog-A or its parameter extraction.
+     - Not built yet; ``fault_model`` in ``signoff/pending``.
+   * - 17
+     - The low range decays with 84.5 us at the fast corner, under 100 times its 0.855 us peaking time.
+     - medium
+     - Feedback rhigh units 25% longer in both branches.
+     - ``transfer`` prints ``tau_f_over_tpeak_low`` and ``tau_f_over_tpeak_high`` at every corner; the five
+       crossings in ``doc/crossings.md`` (schematic) read 140 or more.
+   * - 18
+     - After 10 times full scale the CR stage's undershoot holds the baseline about 70 mV low for several
+       hundred us.
+     - low
+     - None in this shaper; the pole-zero-cancelled shaper of the next step removes it.
+     - Not run yet; the recovery run and the datasheet come with the model.

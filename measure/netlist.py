@@ -63,3 +63,75 @@ def insert_probe(text, subckt, instance, nets, tag):
     if not found_subckt:
         raise MeasureError(f"no subcircuit {subckt} in the netlist")
     raise MeasureError(f"subcircuit {subckt} is not closed by .ends")
+
+
+def mos_nodes(words):
+    """Drain, gate, source and bulk of a kit MOS instance line, or None for any other line."""
+    if len(words) < 6 or not words[0].lower().startswith("x"):
+        return None
+    model = next((word for word in words[1:] if "=" not in word and not word.startswith("(")), None)
+    nodes = [word.lower() for word in words[1:] if "=" not in word]
+    if len(nodes) != 5 or not any(kind in nodes[-1] for kind in ("nmos", "pmos")) or model is None:
+        return None
+    return nodes[:4]
+
+
+def split_at_amplifier(text, subckt, net, control, tag):
+    """Break a net of a flat subcircuit at the amplifier's own transistors and put a loop probe in the break.
+
+    The amplifier's transistors are the MOS devices with drain or source on the net whose gate is neither the
+    control net nor a net driven from it (the range switches and their inverter). Their terminal on the net
+    becomes NET_amp; the probe is the same as insert_probe's.
+    """
+    physical, spans = logical_lines(text)
+    net, control = net.lower(), control.lower()
+    body = None
+    for index, (start, end, content) in enumerate(spans):
+        words = strip_comment(content).split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1 and words[1].lower() == subckt.lower():
+            body = index
+            break
+    if body is None:
+        raise MeasureError(f"no subcircuit {subckt} in the netlist")
+    lines = []
+    for start, end, content in spans[body + 1:]:
+        words = strip_comment(content).split()
+        if words and words[0].lower() == ".ends":
+            break
+        lines.append((start, end, words))
+    else:
+        raise MeasureError(f"subcircuit {subckt} is not closed by .ends")
+    devices = [(start, end, words, mos_nodes(words)) for start, end, words in lines]
+    devices = [device for device in devices if device[3]]
+    driven = {control}
+    for _, _, _, (drain, gate, source, _) in devices:
+        if gate == control:
+            driven |= {drain, source} - {"vdd", "vss", "0"}
+    edits = {}
+    for start, end, words, (drain, gate, source, bulk) in devices:
+        if net in (drain, source) and gate not in driven:
+            renamed = [words[0]]
+            position = 0
+            for word in words[1:]:
+                if "=" not in word and position < 4:
+                    position += 1
+                    if position in (1, 3) and word.lower() == net:
+                        word = f"{net}_amp"
+                renamed.append(word)
+            edits[start] = (end, " ".join(renamed))
+    if not edits:
+        raise MeasureError(f"no amplifier transistor on {net} in {subckt}")
+    result = []
+    number = 0
+    while number < len(physical):
+        if number in edits:
+            end, line = edits[number]
+            result.append(line)
+            number = end
+        else:
+            result.append(physical[number])
+            number += 1
+    closing = next(index for index in range(len(result)) if result[index].split()[:1] and result[index].split()[0].lower() == ".ends"
+                   and index > spans[body][0])
+    probe = [f"Vprobe_{tag}_{net} {net} {net}_amp DC 0 AC 0", f"Iprobe_{tag}_{net} 0 {net}_amp DC 0 AC 0"]
+    return "\n".join(result[:closing] + probe + result[closing:]) + "\n"

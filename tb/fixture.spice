@@ -24,8 +24,6 @@ Cloadp outp 0 5p
 Cloadn outn 0 5p
 Rload outp outn 100k
 
-* first guesses for the operating point; some mismatch samples find none without them
-.nodeset v(in)=0.67 v(xdut.out)=0.67 v(xdut.xcsa.xamp.fold)=1.6 v(xdut.s)=1.49 v(outp)=1.49 v(outn)=1.49
-.nodeset v(xdut.vref)=1.49 v(xdut.vref_q)=1.49 v(xdut.xshaper.stage1)=1.49 v(xdut.xshaper.sum1)=1.49
-.nodeset v(xdut.xshaper.sum2)=1.49 v(xdut.xshaper.mid2)=1.49 v(ibias)=1.8 v(xdut.ibp_csa)=1.27
-.nodeset v(xdut.ibn_csa)=1.1 v(xdut.ibp_shaper)=2.1 v(xdut.ibp_buffer)=2.1
+* First guesses for every node: Newton then converges at once, where gmin stepping opens the charge
+* amplifier's loop and often loses it at the slow corner. Rerun make nodeset after a circuit change.
+.include nodeset.spice

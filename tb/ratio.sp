@@ -4,6 +4,9 @@
 .include ../cells/channel.spice
 .include fixture.spice
 
+* KLU solves the extracted core's large matrix faster; .noise must keep the default solver
+.options klu
+
 * tp sits at 50 mV from the operating point and falls in 20 ns
 Vtp tp_drive 0 PWL(0 50m 1u 50m 1.02u 0)
 Idet in 0 0

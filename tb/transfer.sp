@@ -4,6 +4,9 @@
 .include ../cells/channel.spice
 .include fixture.spice
 
+* KLU solves the extracted core's large matrix faster; .noise must keep the default solver
+.options klu
+
 * 10 ns current pulse of electrons, set per run
 Idet in 0 PULSE(0 0 1u 1n 1n 9n 1)
 Vtp tp_drive 0 0
@@ -49,6 +52,7 @@ foreach range 0 1
     if $step = 8
       * peaking time from the middle of the current pulse
       let tpeak_us = (t_top - 1.0055u) * 1e6
+      set tpeak = "$&tpeak_us"
       if $range = 0
         echo "peak_fs_low_v = $&peak"
         echo "tpeak_low_us = $&tpeak_us"
@@ -69,10 +73,13 @@ foreach range 0 1
   meas tran out_early FIND v(xdut.out) AT=21u
   meas tran out_late FIND v(xdut.out) AT=121u
   let tau_us = 100 / ln((out_early - out_base) / (out_late - out_base))
+  let tau_over_tpeak = tau_us / $tpeak
   if $range = 0
     echo "tau_f_us = $&tau_us"
+    echo "tau_f_over_tpeak_low = $&tau_over_tpeak"
   else
     echo "tau_f_high_us = $&tau_us"
+    echo "tau_f_over_tpeak_high = $&tau_over_tpeak"
   end
   destroy all
 end

@@ -1,7 +1,9 @@
+from pathlib import Path
+
 import pytest
 
 from measure.common import MeasureError
-from measure.netlist import insert_probe
+from measure.netlist import insert_probe, split_at_amplifier
 
 TEXT = """* block
 .subckt block in out vdd vss
@@ -51,3 +53,30 @@ def test_net_not_on_instance_fails():
 def test_unclosed_subcircuit_fails():
     with pytest.raises(MeasureError, match="not closed"):
         insert_probe(".subckt block a\nR1 a 0 1k\n", "block", "xamp1", ["a"], "t")
+
+
+FLAT = (Path(__file__).parent / "cases/flat_csa.spice").read_text()
+
+
+def test_flat_split_breaks_only_the_amplifier_drains():
+    lines = split_at_amplifier(FLAT, "csa", "out", "range", "csa").splitlines()
+    assert "X0 out_amp net_12_4 net_3_7 vdd sg13_hv_pmos l=1.5u w=15u" in lines
+    assert "X1 net_3_7 net_12_4 out_amp vdd sg13_hv_pmos l=1.5u w=15u" in lines
+    assert "X2 out_amp ibn net_9_9 vss sg13_hv_nmos l=2u w=20u" in lines
+    # the hold switch, whose gate the range inverter drives, and the feedback keep out
+    assert "X5 net_5_5 net_7_1 out vss sg13_hv_nmos l=0.5u w=2u" in lines
+    assert "X7 in out cap_cmim l=25.77u w=25.77u" in lines
+    assert "C0 out vss 0.3f" in lines
+    assert lines.index("Vprobe_csa_out out out_amp DC 0 AC 0") < lines.index(".ends")
+    # the other subcircuit is untouched
+    assert "X0 s out vss vss sg13_hv_nmos l=1u w=1u" in lines
+
+
+def test_flat_split_without_an_amplifier_fails():
+    with pytest.raises(MeasureError, match="no amplifier transistor"):
+        split_at_amplifier(FLAT, "csa", "in", "range", "csa")
+
+
+def test_flat_split_without_the_subcircuit_fails():
+    with pytest.raises(MeasureError, match="no subcircuit"):
+        split_at_amplifier(FLAT, "channel", "out", "range", "csa")

@@ -13,6 +13,14 @@ from measure.netlist import insert_probe
 from measure.stability import LOOPS, ROOT, Loop, Probe, build_deck, loop_commands, loop_gain, main, read_sweep
 
 CASES = Path(__file__).parent / "cases"
+SHAPER_AND_BUFFER = """.subckt shaper out s vref_q vdd vss ibp
+Xamp1 vref_q sum1 stage1 vdd vss ibp shaper_amp
+Xamp2 vref_q sum2 s vdd vss ibp shaper_amp
+.ends
+.subckt out_buffer s vref outp outn vdd vss ibp
+Xamp sump sumn outp outn cmfb bn vdd vss buffer_amp
+.ends
+"""
 
 
 def analytic_margin(gain):
@@ -69,15 +77,7 @@ def test_garbled_sweep_fails(tmp_path):
 
 
 def test_deck_has_every_probe(tmp_path):
-    cells = """.subckt shaper out s vref_q vdd vss ibp
-Xamp1 vref_q sum1 stage1 vdd vss ibp shaper_amp
-Xamp2 vref_q sum2 s vdd vss ibp shaper_amp
-.ends
-.subckt out_buffer s vref outp outn vdd vss ibp
-Xamp sump sumn outp outn cmfb bn vdd vss buffer_amp
-.ends
-"""
-    deck = build_deck(tmp_path / "header.spice", cells, ROOT / "tb/stability.sp").splitlines()
+    deck = build_deck(tmp_path / "header.spice", SHAPER_AND_BUFFER, ROOT / "tb/stability.sp").splitlines()
     for name in ("Vprobe_csa_out", "Vprobe_shaper1_stage1", "Vprobe_shaper2_s", "Vprobe_buffer_outp", "Vprobe_buffer_outn"):
         assert sum(line.startswith(name + " ") for line in deck) == 1
     assert "Xamp vref_q sum2 s_amp vdd vss ibp shaper_amp" not in deck
@@ -96,3 +96,11 @@ def test_main_without_the_signoff_files_fails(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(MeasureError, match="SIGNOFF_NETLIST"):
         main()
+
+
+def test_deck_splits_a_flat_csa_at_its_own_drains(tmp_path):
+    cells = (CASES / "flat_csa.spice").read_text().split(".subckt shaper")[0] + SHAPER_AND_BUFFER
+    deck = build_deck(tmp_path / "header.spice", cells, ROOT / "tb/stability.sp").splitlines()
+    assert "X2 out_amp ibn net_9_9 vss sg13_hv_nmos l=2u w=20u" in deck
+    assert sum(line.startswith("Vprobe_csa_out ") for line in deck) == 1
+    assert sum(line.lower().startswith(".subckt csa ") for line in deck) == 1

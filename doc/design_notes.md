@@ -28,6 +28,38 @@ filtered sink gate, because a filtered high-impedance cascode gate coupled the o
 The open-loop gain is 98.4 dB in the low range and 97.6 dB in the high range at typical (same bench). No capacitor on `out` was needed
 for stability with `in` open.
 
+## Feedback time constant and gain ratio
+
+Every feedback rhigh unit is a straight 3644 um bar of 0.5 um (11.8 MOhm), 25% longer than the plan's bent
+9.44 MOhm unit, so the low range decays with 140 times its peaking time at the fast corner instead of 98.8
+times (`doc/failures/csa-feedback-time-constant.md`). The low range still has 9 units and the high range 3.
+The six high-range capacitor units are 25.94 um square, 1.3% over the 1 pF unit, which centres the gain ratio
+against the low range's slower rise and the drawn core's coupling (`doc/failures/channel-gain-ratio-terms.md`).
+
+## Drawn core
+
+`layout/csa.tcl` draws `csa` from the kit's generators in three groups stacked in one column, 372 by 594 um
+(0.22 mm²) with the routing, about twice the plan's estimate, because the rhigh row and the MIM arrays are
+larger than counted there:
+
+| Group | Contents | Size (um) |
+|---|---|---|
+| resistors, bottom | one rhigh row of 316 bars of 182.2 um at a 0.98 um pitch: the 12 feedback units of 20 bars in the order L L H L L L H L L H L L with dummy bars at both ends, then the two gate filters of two 16-bar units each | 315 x 197 |
+| amplifier, middle | the NMOS sink with its reference inside, the input array of 16 instances with a dummy at each end and gates strapped at both ends of every finger, the PMOS cascode and its follower, the PMOS source of 11 instances with its reference finger in the middle, the rppd units | 300 x 156 |
+| capacitors, top | the 3 x 3 feedback array (injection unit in the centre, low-range units on either side, high-range units above and below) in a ring of 16 dummy units, the 30 gate-filter units, the range and calibration switches | 341 x 181 |
+
+`in` reaches the three groups through one Metal5 strap on the left edge and `out` through one on the right
+edge, so the two never run side by side. `high`, `gp` and `gn` cross the amplifier in Metal5. The drawn
+high-range units sit at positions 3, 7 and 10 of the resistor row, so the two branches' centroids differ by
+about 4 um. The generators' `w` is the width of one finger, not the total.
+
+The extraction (`parasitics` bench of `signoff/csa.toml`, extracted core) gives 5.17 fF between `in` and
+`out`, 1.12 pF from `in` to every other net and 0.42 pF on `out`, against the plan's 5 fF, 2 pF and 0.5 pF. Of
+the 5.17 fF, 5.07 fF is the edge capacitance of the two low-range units themselves (2.5 fF each when a lone
+unit is extracted), so this budget cannot be met with the generator's 1 pF unit. It moves the gain ratio by
+about 0.25%, and the ratio rows on the extracted core hold it. The extracted `in` (1.12 pF) is over the
+schematic's 0.5 pF estimate, mostly the input array's gate straps; the ENC rows include it.
+
 ## Output buffer and bias
 
 The buffer's closed-loop bandwidth is 1.2 MHz at typical rather than the 1.6 MHz of its RC pole
