@@ -4,9 +4,6 @@
 .include ../cells/channel.spice
 .include fixture.spice
 
-* KLU solves the extracted core's large matrix faster; .noise must keep the default solver
-.options klu
-
 Idet in 0 0
 Vtp tp_drive 0 0
 

@@ -83,11 +83,18 @@ shaper 0.44 mA, the buffer 0.34 mA and the bias block 0.15 mA (block benches).
 
 ## Simulation aids
 
-Every bench runs with `rshunt=1e13` and `pivrel=1e-2`, and the bench fixture gives `.nodeset` guesses for the
-main nodes. Without them, a few mismatch samples at the slow and typical corners found no operating point, and
-in one the transient operating point stopped before the 12 MOhm `vref_q` filter had settled, so the channel
-sat in a false state. The 1e13 ohm shunts move the baseline by about 0.04 mV (two offset samples rerun by
-hand from the sign-off decks with and without them, schematic). Every deck also sets `optran`
-so that, where Newton iteration and gmin and source stepping all fail, ngspice's transient operating point runs
-for 20 ms instead of its default 10 us, long enough for the 12 MOhm filters to settle. In the sign-off run
-two mismatch runs (ratio and offset) reach their operating point this way, and signoff prints a note for each.
+Every bench runs with `rshunt=1e13` and `pivrel=1e-2`, and the bench fixture includes `tb/nodeset.spice`, a
+first guess for every node of the channel as a line in `vdd` fitted to the three corners (`make nodeset`).
+With those guesses Newton converges at once in every run of the sign-off; gmin stepping, which opens the charge
+amplifier's 100 MOhm loop, is never reached (`doc/failures/channel-operating-point.md`). The guesses carry the
+extracted core's net names, so they must be made again after any change of the drawing. The 1e13 ohm shunts
+move the baseline by about 0.04 mV (two offset samples rerun by hand from the sign-off decks with and without
+them, schematic). Every deck also sets `optran` so that, should Newton iteration and gmin and source stepping
+all fail, ngspice's transient operating point runs for 20 ms instead of its default 10 us, long enough for the
+12 MOhm filters to settle.
+
+The pulse and idle decks (transfer, ratio, offset, power) solve with KLU (`.options klu`), which halves the run
+time of the extracted core against the default sparse solver, with the same figures to five digits (ratio
+bench at typical, extracted core). The noise bench keeps the default solver, because KLU breaks `.noise`, and so
+does the start-up bench, whose 25 ms power-up took 41 s at the fast corner with the default solver and more
+than 4 minutes with KLU (scratch runs of the sign-off deck, extracted core).
