@@ -38,7 +38,7 @@ their schematics. Mismatch rows use the fixed seeds of that run.
 | ENC, high range (e) | at most 1800 | 1469 | 1274 | 1669 |
 | Peaking time, low range (us) | 0.75 to 1.25 | 1.008 | 1.178 | 0.855 |
 | Peaking time, high range (us) | 0.75 to 1.25 | 0.978 | 1.153 | 0.819 |
-| Nonlinearity, low range (% of full scale) | at most 1 | 0.022 | 0.048 | 0.006 |
+| Nonlinearity, low range (% of full scale) | at most 1 | 0.021 | 0.048 | 0.006 |
 | Nonlinearity, high range (% of full scale) | at most 1 | 0.002 | 0.002 | 0.005 |
 | Differential peak at 100 fC, low range (V) | 0.95 to 1.05 typical, 0.85 to 1.15 | 0.992 | 0.904 | 1.097 |
 | Differential peak at 400 fC, high range (V) | 0.95 to 1.05 typical, 0.85 to 1.15 | 0.991 | 0.900 | 1.101 |
@@ -61,8 +61,8 @@ passives, and each kind of transistor with the other kind of passives) were run 
 CI, and hold every row (`doc/crossings.md`).
 
 The drawn core has its own configuration, `signoff/csa.toml`. It passes the kit's KLayout DRC deck and LVS,
-and its one locked row, the gain ratio of the core alone through the injection capacitor, reads 4.012 at
-typical on the extracted core. Its extraction has 5.17 fF between `in` and `out`, 1.12 pF from `in` to every
+and its one locked row, the gain ratio of the core alone through the injection capacitor, reads 4.015 to
+4.024 over the three corners on the extracted core (`signoff run signoff/csa.toml`, which ends SIGNOFF PASS). Its extraction has 5.17 fF between `in` and `out`, 1.12 pF from `in` to every
 other net and 0.42 pF on `out` (`parasitics` bench), against the plan's budgets of 5 fF, 2 pF and 0.5 pF; the
 5 fF is missed by the two low-range capacitor units' own edge capacitance (`doc/design_notes.md`). The picture
 of the core is `doc/csa_layout.png`.
@@ -101,8 +101,8 @@ pytest, builds the core's GDS, runs `signoff run` whole on each configuration in
 | `make crossings` | every channel bench at the five crossings of the corners, outside CI, into `doc/crossings.md` |
 | `make blocks`, `make overrange` | the block benches in `tb/blocks/` with plain ngspice, and the twice-full-scale run |
 
-A whole `bash .ci/run` took CI_TIME of wall time on 8 cores in a clean clone with an empty HOME; the
-channel's sign-off run on the extracted core is most of it.
+A whole `bash .ci/run` took 879 s of wall time on 8 cores in a clean clone with an empty HOME; the channel's
+sign-off run on the extracted core is most of it (605 s for its rows and 207 s for its fault).
 
 ## Tools
 

@@ -96,5 +96,5 @@ all fail, ngspice's transient operating point runs for 20 ms instead of its defa
 The pulse and idle decks (transfer, ratio, offset, power) solve with KLU (`.options klu`), which halves the run
 time of the extracted core against the default sparse solver, with the same figures to five digits (ratio
 bench at typical, extracted core). The noise bench keeps the default solver, because KLU breaks `.noise`, and so
-does the start-up bench, whose 25 ms power-up took 41 s at the fast corner with the default solver and more
-than 4 minutes with KLU (scratch runs of the sign-off deck, extracted core).
+does the start-up bench, whose 25 ms power-up took 41 s at the fast corner with the default solver and had
+not finished after 12 minutes with KLU (scratch runs of the sign-off deck, extracted core).

@@ -35,3 +35,6 @@ high range gains about 50 fF, mostly between `high` and `out`, which is a smalle
 We moved the high-range units to 25.94 um (1.3% over the 1 pF unit) to centre the extracted ratio again. A
 first step to 25.86 um went the wrong way, because a smaller high-range capacitor raises the high range's
 gain and so lowers the ratio; it read 3.964 at the fast corner.
+At 25.94 um the extracted channel reads 4.004 to 4.007 at typical, 4.014 to 4.017 at the slow corner and
+3.981 to 3.984 at the fast corner over 20 mismatch samples (`signoff run signoff/channel.toml`, extracted
+core), at least 1.5% from either limit, and the core alone 4.015 to 4.024 (`signoff run signoff/csa.toml`).
