@@ -1,7 +1,8 @@
 # Design notes: where the channel departs from the plan
 
 The channel keeps the plan's blocks and ports. The points below are where the built circuit differs from the
-plan's values, with the reason for each. Figures are from the schematic, in the runs named.
+plan's values, with the reason for each. Each figure names its run and says whether it comes from the
+schematic or the extracted core.
 
 ## Shaper input capacitor and RC products
 
@@ -32,7 +33,7 @@ for stability with `in` open.
 
 Every feedback rhigh unit is a straight 3644 um bar of 0.5 um (11.8 MOhm), 25% longer than the plan's bent
 9.44 MOhm unit, so the low range decays with 140 times its peaking time at the fast corner instead of 98.8
-times (`doc/failures/csa-feedback-time-constant.md`). The low range still has 9 units and the high range 3.
+times on the schematic, and 143 times on the extracted core (`doc/failures/csa-feedback-time-constant.md`). The low range still has 9 units and the high range 3.
 The six high-range capacitor units are 25.94 um square, 1.3% over the 1 pF unit, which centres the gain ratio
 against the low range's slower rise and the drawn core's coupling (`doc/failures/channel-gain-ratio-terms.md`).
 
