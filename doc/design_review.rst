@@ -112,7 +112,7 @@ has the current figures on the extracted core.
      - Every rhigh unit is one straight bar in the netlist (2915 um for the gate filters, 3644 um for the
        feedback) and straight bars of 182.2 um joined in Metal1 in the drawing, which LVS merges in series.
        An extracted feedback unit simulates 11.806 MOhm against the netlist's 11.800 MOhm (scratch run,
-       typical).
+       typical, extraction of the resistor group alone).
      - LVS of ``csa``; ``transfer`` prints the feedback time constant over the peaking time at every corner.
    * - 14
      - The planted fault in ``csa_feedback`` stops failing once ``csa`` is extracted, because the

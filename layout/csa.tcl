@@ -36,10 +36,15 @@ proc res_riser {x y y2} {
     rect m2 [expr {$x - 0.2}] [expr {min($y, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y, $y2) + 0.2}]
 }
 
-# Place a generated device with its origin (centre of its abutment box) at x y
-proc caps_place {device name x y args} {
-    box 0 0 0 0
+# a generated device with the lower-left corner of its box at x y
+proc place {name device x y args} {
+    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
     magic::gencell sg13g2::$device $name {*}$args
+}
+
+# the same, with the centre of its abutment box at x y
+proc place_centred {name device x y args} {
+    place $name $device 0 0 {*}$args
     select cell $name
     lassign [instance list abutment] a1 b1 a2 b2
     lassign [box values] x1 y1
@@ -56,11 +61,6 @@ proc caps_link {x y direction} {
         rect metal5 [expr {$x - 10}] [expr {$y - 2.5}] [expr {$x + 10}] [expr {$y + 2.5}]
         rect metal6 [expr {$x - 10}] [expr {$y - 3.2}] [expr {$x + 10}] [expr {$y + 3.2}]
     }
-}
-
-proc amp_fet {name device x y args} {
-    box values [format %.3fum $x] [format %.3fum $y] [format %.3fum $x] [format %.3fum $y]
-    magic::gencell sg13g2::$device $name {*}$args
 }
 
 # M3 strap over a device with via2 on every other S/D strip, starting at strip centre x0
@@ -205,7 +205,7 @@ proc draw_group_caps {} {
             } else {
                 set name dummy_c[incr count(dummy)]
             }
-            caps_place cap_cmim $name $x $y w $size l $size
+            place_centred $name cap_cmim $x $y w $size l $size
         }
     }
 
@@ -329,7 +329,7 @@ proc draw_group_caps {} {
     # switches and drivers
     # The generator's w is per finger. The high switch's drain and source vias are shortened
     # to keep its strips clear of the joined gate bars (M2.b).
-    caps_place sg13_hv_nmos high_switch 20 19 w 10 l 0.45 nf 4 guard 1 conn_gates 1 viasrc 90 viadrn 90
+    place_centred high_switch sg13_hv_nmos 20 19 w 10 l 0.45 nf 4 guard 1 conn_gates 1 viasrc 90 viadrn 90
     set devices {
         high_hold    nmos 52  2 high out range_b 31 vss
         inject_switch nmos 70 2 inject tp cal 29 vss
@@ -342,7 +342,7 @@ proc draw_group_caps {} {
     set rail(vss) 4.75
     set rail(vdd) 9.25
     foreach {name type x w drain source gate track bulk} $devices {
-        caps_place sg13_hv_$type $name $x 17 w $w l 0.5 guard 1
+        place_centred $name sg13_hv_$type $x 17 w $w l 0.5 guard 1
         set gate_pad [expr {17 + $w / 2.0 + 0.1}]
         rect metal2 [expr {$x - 0.14}] $gate_pad [expr {$x + 0.14}] [expr {$track + 0.3}]
         rect via2 [expr {$x - 0.14}] [expr {$track - 0.25}] [expr {$x + 0.14}] [expr {$track + 0.25}]
@@ -426,10 +426,10 @@ proc draw_group_amp {} {
 
     # sink row: Xsink in two halves around Xnref, then Xsink_casc
     set sink_x {3 135.72}
-    amp_fet sink_a sg13_hv_nmos 3 6.5 w 10 l 5 nf 20 {*}$fet
-    amp_fet nref sg13_hv_nmos 112.4 6.5 w 10 l 5 nf 4 {*}$fet
-    amp_fet sink_b sg13_hv_nmos 135.72 6.5 w 10 l 5 nf 20 {*}$fet
-    amp_fet sink_casc sg13_hv_nmos 248 6.5 w 20 l 2 nf 20 {*}$fet
+    place sink_a sg13_hv_nmos 3 6.5 w 10 l 5 nf 20 {*}$fet
+    place nref sg13_hv_nmos 112.4 6.5 w 10 l 5 nf 4 {*}$fet
+    place sink_b sg13_hv_nmos 135.72 6.5 w 10 l 5 nf 20 {*}$fet
+    place sink_casc sg13_hv_nmos 248 6.5 w 20 l 2 nf 20 {*}$fet
     rect m3 3 7.8 243.62 11.2
     foreach x $sink_x {
         amp_strap $x 12.6 [expr {$x + 107.9}] 15.9 [expr {$x + 0.15}] 10.76 11
@@ -465,14 +465,14 @@ proc draw_group_amp {} {
     rect m3 115.9 12.6 117.2 23.2
 
     # Xref_casc and Xbias_r
-    amp_fet ref_casc sg13_hv_nmos 114 19.6 w 20 l 2 nf 2 {*}$fet
+    place ref_casc sg13_hv_nmos 114 19.6 w 20 l 2 nf 2 {*}$fet
     rect via2 116.43 21.3 116.63 23.0
     rect m3 120.5 16.95 122 33
     amp_strap 113.6 30.5 122 38.5 114.15 4.76 2
     rect m2 114.15 40.045 118.91 41.3
     rect via2 114.3 40.2 118.76 41.15
     rect m3 113.6 40.1 247 41.3
-    amp_fet bias_r rppd 124 60 w 1 l 57.7 nx 1 snake 0 bar 0
+    place bias_r rppd 124 60 w 1 l 57.7 nx 1 snake 0 bar 0
     select cell bias_r
     rotate 90
     move to 124um 25um
@@ -485,8 +485,8 @@ proc draw_group_amp {} {
 
     # input array with a shorted dummy at each end
     set y 45.0
-    amp_fet dummy_left sg13_hv_nmos 4.5 $y w 30 l 1 nf 1
-    amp_fet dummy_right sg13_hv_nmos 248.78 $y w 30 l 1 nf 1
+    place dummy_left sg13_hv_nmos 4.5 $y w 30 l 1 nf 1
+    place dummy_right sg13_hv_nmos 248.78 $y w 30 l 1 nf 1
     foreach x {4.5 248.78} {
         rect m2 [expr {$x + 0.05}] $y [expr {$x + 1.63}] [expr {$y + 30.74}]
         rect via2 [expr {$x + 0.1}] 48 [expr {$x + 1.58}] 58
@@ -495,7 +495,7 @@ proc draw_group_amp {} {
     rect m3 7.0 61.0 248.0 73.3
     for {set i 0} {$i < 16} {incr i} {
         set x [expr {7.18 + 15.1 * $i}]
-        amp_fet input[expr {$i + 1}] sg13_hv_nmos $x $y w 30 l 1 nf 10 {*}$fet
+        place input[expr {$i + 1}] sg13_hv_nmos $x $y w 30 l 1 nf 10 {*}$fet
         amp_strap $x 61.0 [expr {$x + 14.1}] 73.3 [expr {$x + 0.15}] 2.76 6
         amp_strap $x 47.5 [expr {$x + 14.1}] 58.5 [expr {$x + 1.53}] 2.76 5
     }
@@ -518,7 +518,7 @@ proc draw_group_amp {} {
     rect hvpsc 250.2 42.0 295.8 42.6
 
     # cascode and its gate bus (vcp)
-    amp_fet cascode_p sg13_hv_pmos 183 82 w 15 l 1.5 nf 60 {*}$fet
+    place cascode_p sg13_hv_pmos 183 82 w 15 l 1.5 nf 60 {*}$fet
     amp_strap 183 83.8 297.34 89.4 185.65 3.76 30
     amp_strap 183 90.8 297.34 96.4 183.77 3.76 31
     rect m2 183.77 81.0 296.57 82.545
@@ -527,8 +527,8 @@ proc draw_group_amp {} {
     rect m3 155 81.0 160.1 84.1
 
     # vcp follower and sink
-    amp_fet vcp_sink sg13_hv_nmos 133 83 w 10 l 5 nf 2 {*}$fet
-    amp_fet vcp_follower sg13_hv_nmos 146 83 w 10 l 1 nf 10 {*}$fet
+    place vcp_sink sg13_hv_nmos 133 83 w 10 l 5 nf 2 {*}$fet
+    place vcp_follower sg13_hv_nmos 146 83 w 10 l 1 nf 10 {*}$fet
     rect m3 133 84.1 160.1 87.8
     foreach xs {133.15 143.91} {
         rect via2 [expr {$xs - 0.1}] 84.2 [expr {$xs + 0.1}] 87.7
@@ -551,7 +551,7 @@ proc draw_group_amp {} {
         lappend source_x [expr {$i < 6 ? 5 + 25.84 * $i : 164.46 + 25.84 * ($i - 6)}]
     }
     foreach x $source_x i {1 2 3 4 5 6 7 8 9 10 11} {
-        amp_fet source$i sg13_hv_pmos $x $y w 15 l 2 nf 10 {*}$fet
+        place source$i sg13_hv_pmos $x $y w 15 l 2 nf 10 {*}$fet
         amp_strap $x 103.3 [expr {$x + 25.34}] 108.8 [expr {$x + 0.77}] 4.76 6
         amp_strap $x 110.4 [expr {$x + 25.34}] 115.9 [expr {$x + 3.15}] 4.76 5
         rect m2 [expr {$x + 0.77}] 100.4 [expr {$x + 24.57}] 102.045
@@ -563,7 +563,7 @@ proc draw_group_amp {} {
 
     # Xpref is diode connected at its bottom gate contact; its top contact is left off
     # so that its source (pref) can leave upwards in Metal2.
-    amp_fet pref sg13_hv_pmos $xref $y w 15 l 2 nf 1 topc 0 viasrc 90 viadrn 90
+    place pref sg13_hv_pmos $xref $y w 15 l 2 nf 1 topc 0 viasrc 90 viadrn 90
     rect m2 160.71 98.2 162.0 103.5
     rect m3 160.7 98.2 163.2 99.8
     rect m2 160.71 98.2 163.0 99.8
@@ -582,14 +582,14 @@ proc draw_group_amp {} {
 
     # rppd: Xsource_r in parallel, Xref_r in series
     set y 122.5
-    amp_fet source_r rppd 40 $y w 2 l 25.27 nx 11 snake 0 bar 0
+    place source_r rppd 40 $y w 2 l 25.27 nx 11 snake 0 bar 0
     rect m2 40.5 148.815 67.4 150.5
     rect m2 40.5 121.2 67.4 123.435
     rect via2 41 149.0 67 150.3
     rect via2 41 121.35 67 122.9
     rect m3 40.5 148.9 67.4 152
     rect m3 40.5 110.4 67.4 123.4
-    amp_fet ref_r rppd 139.37 $y w 2 l 25.27 nx 10 snake 0 bar 0
+    place ref_r rppd 139.37 $y w 2 l 25.27 nx 10 snake 0 bar 0
     for {set i 0} {$i < 9} {incr i} {
         set x [expr {140.93 + 2.48 * $i}]
         if {$i % 2} {

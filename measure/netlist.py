@@ -69,9 +69,8 @@ def mos_nodes(words):
     """Drain, gate, source and bulk of a kit MOS instance line, or None for any other line."""
     if len(words) < 6 or not words[0].lower().startswith("x"):
         return None
-    model = next((word for word in words[1:] if "=" not in word and not word.startswith("(")), None)
     nodes = [word.lower() for word in words[1:] if "=" not in word]
-    if len(nodes) != 5 or not any(kind in nodes[-1] for kind in ("nmos", "pmos")) or model is None:
+    if len(nodes) != 5 or not any(kind in nodes[-1] for kind in ("nmos", "pmos")):
         return None
     return nodes[:4]
 

@@ -40,7 +40,7 @@ against the low range's slower rise and the drawn core's coupling (`doc/failures
 ## Drawn core
 
 `layout/csa.tcl` draws `csa` from the kit's generators in three groups stacked in one column, 372 by 594 um
-(0.22 mm²) with the routing, about twice the plan's estimate, because the rhigh row and the MIM arrays are
+(0.22 mm², csa.area_um2 of `signoff run signoff/csa.toml`) with the routing, about twice the plan's estimate, because the rhigh row and the MIM arrays are
 larger than counted there:
 
 | Group | Contents | Size (um) |
@@ -56,8 +56,8 @@ about 4 um. The generators' `w` is the width of one finger, not the total.
 
 The extraction (`parasitics` bench of `signoff/csa.toml`, extracted core) gives 5.17 fF between `in` and
 `out`, 1.12 pF from `in` to every other net and 0.42 pF on `out`, against the plan's 5 fF, 2 pF and 0.5 pF. Of
-the 5.17 fF, 5.07 fF is the edge capacitance of the two low-range units themselves (2.5 fF each when a lone
-unit is extracted), so this budget cannot be met with the generator's 1 pF unit. It moves the gain ratio by
+the 5.17 fF, 5.07 fF is the edge capacitance of the two low-range units themselves (2.5 fF each in a scratch
+extraction of one lone unit), so this budget cannot be met with the generator's 1 pF unit. It moves the gain ratio by
 about 0.25%, and the ratio rows on the extracted core hold it. The extracted `in` (1.12 pF) is over the
 schematic's 0.5 pF estimate, mostly the input array's gate straps; the ENC rows include it.
 
