@@ -101,8 +101,9 @@ pytest, builds the core's GDS, runs `signoff run` whole on each configuration in
 | `make crossings` | every channel bench at the five crossings of the corners, outside CI, into `doc/crossings.md` |
 | `make blocks`, `make overrange` | the block benches in `tb/blocks/` with plain ngspice, and the twice-full-scale run |
 
-A whole `bash .ci/run` took 879 s of wall time on 8 cores in a clean clone with an empty HOME; the channel's
-sign-off run on the extracted core is most of it (605 s for its rows and 207 s for its fault).
+A whole `bash .ci/run` took 805 and 879 s of wall time on 8 cores over two runs in a clean clone with an empty
+HOME; the channel's sign-off run on the extracted core is most of it (549 to 605 s for its rows and 188 to 207 s
+for its fault).
 
 ## Tools
 
