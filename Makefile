@@ -3,11 +3,12 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 TYPICAL := transfer noise power
-TOOLS := ngspice magic $(SIGNOFF) $(PYTHON) patch
+TOOLS := ngspice magic openvaf $(SIGNOFF) $(PYTHON) patch
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test tools pytest signoff blocks overrange nodeset crossings layout picture
+.PHONY: all typical test tools pytest signoff blocks overrange nodeset crossings layout picture model model-fit \
+	model-linearity model-calibration model-rate plots
 
 all: typical
 
@@ -68,3 +69,25 @@ CROSSINGS := cold_fast_passives,hot_low_supply,hot_low_supply_slow_passives,slow
 crossings: tools
 	$(SIGNOFF) sim tb/crossings.toml transfer ratio noise stability power startup offset --corner $(CROSSINGS) --out build/crossings
 	$(PYTHON) -m measure.crossings build/crossings/spec > doc/crossings.md
+
+# the Verilog-A model; the model bench builds its own copy in each run folder
+model: build/model/channel.osdi
+
+build/model/channel.osdi: model/channel.va
+	@command -v openvaf >/dev/null 2>&1 || { echo "error: openvaf is not installed, see README.md"; exit 1; }
+	mkdir -p build/model
+	openvaf model/channel.va -o $@
+
+# the model's parameters at tt, slow and fast, fitted on the extracted core by the model bench
+model-fit: tools layout model
+	$(SIGNOFF) sim $(CONFIG) model --corner tt,slow,fast --out build/model_fit
+
+# records on the model, outside CI
+model-linearity: model-fit
+	$(PYTHON) -m model.records linearity > doc/model_linearity.md
+
+model-calibration: model-fit
+	$(PYTHON) -m model.records calibration > doc/model_calibration.md
+
+model-rate: model-fit
+	$(PYTHON) -m model.records rate > doc/model_rate.md

@@ -4,7 +4,6 @@ Run by signoff as a command bench: it reads the cells of $SIGNOFF_NETLIST and th
 $SIGNOFF_HEADER, inserts the probes, runs one ngspice deck in $SIGNOFF_DIR and prints the figures.
 """
 import os
-import re
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
@@ -12,6 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.common import MeasureError, main_guard, print_figure, run_folder
+from measure.deck import bench_body, cell_text
 from measure.loopgain import phase_margin, tian
 from measure.netlist import insert_probe, split_at_amplifier
 
@@ -118,26 +118,17 @@ def loop_gain(mode, values):
 
 def build_deck(header, cells, bench):
     """The bench with every probe. A drawn csa comes flat in the cells, and its loop is split at its own drains."""
-    flat_csa = re.search(r"^\s*\.subckt\s+csa\s", cells, re.I | re.M) is not None
-    text = cells + ("" if flat_csa else (ROOT / "cells/csa.spice").read_text()) + (ROOT / "cells/channel.spice").read_text()
+    text, flat_csa = cell_text(cells)
     for probe in PROBES:
         if probe is CSA and flat_csa:
             text = split_at_amplifier(text, "csa", "out", "range", probe.tag)
         else:
             text = insert_probe(text, probe.subckt, probe.instance, probe.nets, probe.tag)
-    body = []
-    for line in bench.read_text().splitlines()[1:]:
-        if line.lower().startswith(".include"):
-            target = line.split(None, 1)[1].strip().strip("'\"")
-            if Path(target).name in ("csa.spice", "channel.spice", "csa_amp.spice", "csa_feedback.spice"):
-                continue
-            line = f".include {(bench.parent / target).resolve()}"
-        body.append(line)
     control = [".control", "optran 1 1 1 10u 20m 0", "set wr_singlescale", "op", "let supply_now = v(vdd)", 'set supply = "$&supply_now"', "destroy all"]
     for loop in LOOPS:
         control += loop_commands(loop)
     control += [".endc", ".end"]
-    return "\n".join(["* stability, written by measure/stability.py", f".include {header}", text, *body, *control]) + "\n"
+    return "\n".join(["* stability, written by measure/stability.py", f".include {header}", text, *bench_body(bench), *control]) + "\n"
 
 
 def main():
