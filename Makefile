@@ -8,7 +8,7 @@ PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 .PHONY: all typical test tools pytest signoff blocks overrange nodeset crossings layout picture model model-fit \
-	model-linearity model-calibration model-rate plots
+	model-linearity model-calibration model-rate plots enc-sweep recovery
 
 all: typical
 
@@ -40,7 +40,7 @@ build/csa.gds: layout/csa.tcl layout/fix_gds.py
 picture: layout
 	$(PYTHON) layout/picture.py
 
-signoff: tools layout
+signoff: tools layout model
 	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config || status=1; \
@@ -91,3 +91,16 @@ model-calibration: model-fit
 
 model-rate: model-fit
 	$(PYTHON) -m model.records rate > doc/model_rate.md
+
+# ENC against detector capacitance and recovery after 10 times full scale, extracted core, outside CI
+enc-sweep: tools layout
+	$(SIGNOFF) sim tb/records.toml enc_sweep --corner tt,slow,fast --out build/records/enc_sweep
+	$(PYTHON) -m measure.records enc build/records/enc_sweep --csv doc/enc_sweep.csv --page doc/enc_sweep.md
+
+recovery: tools layout
+	$(SIGNOFF) sim tb/records.toml recovery --corner tt,slow,fast --out build/records/recovery
+	$(PYTHON) -m measure.records recovery build/records/recovery --page doc/recovery.md
+
+# the datasheet's curves, from the last channel sign-off run and the ENC sweep
+plots: picture
+	$(PYTHON) -m measure.plots

@@ -134,7 +134,8 @@ has the current figures on the extracted core.
        model row can catch it.
      - medium
      - The model's fault goes into the Verilog-A or its parameter extraction.
-     - Not built yet; ``fault_model`` in ``signoff/pending``.
+     - ``tests/faults/model_damping.patch`` writes the two-pole stage's damping with q where 1/q belongs;
+       its ``[[fault]]`` in ``signoff/channel.toml`` must fail ``model_low`` at every corner.
    * - 17
      - The low range decays with 84.5 us at the fast corner, under 100 times its 0.855 us peaking time.
      - medium
@@ -145,5 +146,8 @@ has the current figures on the extracted core.
      - After 10 times full scale the CR stage's undershoot holds the baseline about 70 mV low for several
        hundred us.
      - low
-     - None in this shaper; the pole-zero-cancelled shaper of the next step removes it.
-     - Not run yet; the recovery run and the datasheet come with the model.
+     - None in this shaper; the pole-zero-cancelled shaper of the next step removes it. The datasheet states
+       the recovery.
+     - ``make recovery`` (``doc/recovery.md``, extracted core): the deepest undershoot is 56 mV at typical,
+       39 mV slow and 85 mV fast in the low range, and the output stays within 10 mV of its baseline from
+       417, 572 and 281 us after 1 pC.

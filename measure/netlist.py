@@ -25,6 +25,27 @@ def strip_comment(line):
     return line.split(" $ ", 1)[0]
 
 
+def subckt_elements(text, subckt):
+    """The words of every element line inside one subcircuit."""
+    inside = found = False
+    elements = []
+    for _, _, content in logical_lines(text)[1]:
+        words = strip_comment(content).split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == subckt.lower()
+            found = found or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and not keyword.startswith((".", "*")):
+            elements.append(words)
+    if not found:
+        raise MeasureError(f"no subcircuit {subckt} in the netlist")
+    return elements
+
+
 def insert_probe(text, subckt, instance, nets, tag):
     """Break the named nets at one instance of a subcircuit and put a loop probe in each break.
 

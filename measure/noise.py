@@ -4,10 +4,12 @@ ngspice's integrated per-device totals are wrong for the kit's OSDI devices, whi
 add up, so the shares integrate each device's output spectrum here.
 """
 import re
+from pathlib import Path
 
 import numpy as np
 
 from measure.common import MeasureError, main_guard, print_figure, read_table, run_folder
+from measure.netlist import mos_nodes, subckt_elements
 from measure.rawfile import read_raw
 
 RANGES = {0: "low", 1: "high"}
@@ -23,6 +25,72 @@ GROUPS = (
     ("bias", r"\.xdut\.xbias\."),
     ("bench", r"."),
 )
+
+
+# a drawn csa comes flat, so its devices sit directly below xcsa with extraction names (x0, x1, ...)
+DRAWN_DEVICE = re.compile(r"\.xdut\.xcsa\.(x[^.]+)\.")
+SOURCE_SINK_GATES = {"xamp_gp", "xamp_gn", "xamp_nref", "ibp", "ibn"}
+FEEDBACK_NETS = {"in", "out", "xfeedback_high"}
+
+
+def drawn_groups(cells):
+    """Group of each device of a drawn csa, from its nets, because the extraction drops the schematic's names.
+
+    Empty where csa is still the schematic's hierarchy. rhigh bars are grouped by the chain that they form:
+    a chain that reaches in, out or the high-range branch is the feedback, any other is a gate filter.
+    """
+    try:
+        lines = subckt_elements(cells, "csa")
+    except MeasureError:
+        raise MeasureError("the cells hold no csa") from None
+    elements = []
+    for words in lines:
+        if words[0].lower().startswith("x"):
+            nodes = [word.lower() for word in words[1:] if "=" not in word]
+            elements.append((words[0].lower(), nodes[:-1], nodes[-1]))
+    if any(model in ("csa_amp", "csa_feedback") for _, _, model in elements):
+        return {}
+
+    chains = {}
+
+    def root(net):
+        while chains.setdefault(net, net) != net:
+            net = chains[net]
+        return net
+
+    for _, nodes, model in elements:
+        if model == "rhigh":
+            chains[root(nodes[0])] = root(nodes[1])
+    feedback_chains = {root(net) for net in FEEDBACK_NETS if net in chains}
+
+    groups = {}
+    for name, nodes, model in elements:
+        mos = mos_nodes([name, *nodes, model])
+        if mos:
+            drain, gate, source, _ = mos
+            if gate == "in":
+                groups[name] = "input_device"
+            elif "xamp_vcp" in (drain, gate, source):
+                groups[name] = "csa_other"
+            else:
+                groups[name] = "source_sink" if gate in SOURCE_SINK_GATES else "csa_other"
+        elif model == "rhigh":
+            groups[name] = "feedback_resistors" if root(nodes[0]) in feedback_chains else "source_sink"
+        elif model == "rppd":
+            groups[name] = "source_sink"
+        else:
+            groups[name] = "csa_other"
+    return groups
+
+
+def group_of(device, drawn):
+    """The group of one noise source, by its drawn csa's nets or else by its schematic name."""
+    match = DRAWN_DEVICE.search("." + device) if drawn else None
+    if match:
+        if match.group(1) not in drawn:
+            raise MeasureError(f"{match.group(1)} is not a device of the drawn csa")
+        return drawn[match.group(1)]
+    return next(name for name, pattern in GROUPS if re.search(pattern, "." + device))
 
 
 def integrated(frequency, density):
@@ -53,14 +121,11 @@ def device_totals(names, values):
     return total, totals
 
 
-def shares(total, devices):
+def shares(total, devices, drawn=None):
     """Root-sum-square of the devices in each group; their sum must give the total back."""
     grouped = {name: 0.0 for name, _ in GROUPS}
     for device, value in devices.items():
-        for name, pattern in GROUPS:
-            if re.search(pattern, "." + device):
-                grouped[name] += value ** 2
-                break
+        grouped[group_of(device, drawn)] += value ** 2
     root_sum = np.sqrt(sum(grouped.values()))
     if abs(root_sum - total) > 0.02 * total:
         raise MeasureError(f"the devices add up to {root_sum:.4g} V but the total is {total:.4g} V")
@@ -69,6 +134,10 @@ def shares(total, devices):
 
 def main():
     folder = run_folder()
+    cells = Path(folder) / "cells.spice"
+    if not cells.is_file():
+        raise MeasureError("cells.spice is missing from the run folder, so the drawn csa's devices can't be grouped")
+    drawn = drawn_groups(cells.read_text())
     rows = read_table(folder / "noise_gain.txt", ["range", "volts_per_electron", "noise_v"])
     gains = {int(row[0]): (row[1], row[2]) for row in rows}
     for code, name in RANGES.items():
@@ -80,7 +149,7 @@ def main():
         total, devices = device_totals(*read_raw(folder / f"noise_spectra_{code}.raw"))
         if abs(total - deck_total) > 0.02 * deck_total:
             raise MeasureError(f"the {name}-range spectrum integrates to {total:.4g} V, the deck's total is {deck_total:.4g} V")
-        for group, value in shares(total, devices).items():
+        for group, value in shares(total, devices, drawn).items():
             print_figure(f"share_{group}_{name}_e", value / gain)
 
 

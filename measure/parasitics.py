@@ -4,7 +4,7 @@ import re
 from pathlib import Path
 
 from measure.common import MeasureError, main_guard, print_figure
-from measure.netlist import logical_lines, strip_comment
+from measure.netlist import subckt_elements
 
 SCALE = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
 
@@ -19,24 +19,12 @@ def farads(text):
 
 def capacitors(text, subckt):
     """(node, node, farads) of every capacitor element in one subcircuit."""
-    inside = found = False
     elements = []
-    for _, _, content in logical_lines(text)[1]:
-        words = strip_comment(content).split()
-        if not words:
-            continue
-        keyword = words[0].lower()
-        if keyword == ".subckt":
-            inside = len(words) > 1 and words[1].lower() == subckt.lower()
-            found = found or inside
-        elif keyword == ".ends":
-            inside = False
-        elif inside and keyword.startswith("c"):
+    for words in subckt_elements(text, subckt):
+        if words[0].lower().startswith("c"):
             if len(words) < 4:
-                raise MeasureError(f"capacitor line too short: {content.strip()}")
+                raise MeasureError(f"capacitor line too short: {' '.join(words)}")
             elements.append((words[1].lower(), words[2].lower(), farads(words[3])))
-    if not found:
-        raise MeasureError(f"no subcircuit {subckt} in the netlist")
     return elements
 
 

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.noise import device_totals, main, shares
+from measure.noise import device_totals, drawn_groups, main, shares
 from measure.rawfile import read_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -83,6 +83,7 @@ def prepare(folder, gain_low, gain_high, deck_total=None):
     path = rc_spectra(folder, "binary")
     shutil.copy(path, folder / "noise_spectra_0.raw")
     shutil.copy(path, folder / "noise_spectra_1.raw")
+    (folder / "cells.spice").write_text(".subckt csa in out range cal tp vdd vss ibp ibn\nXamp in out vdd vss ibp ibn csa_amp\n.ends\n")
     total = deck_total or np.sqrt(KT / 1e-12)
     (folder / "noise_gain.txt").write_text(
         f"range volts_per_electron noise_v\n0 {gain_low} {total}\n1 {gain_high} {total}\n")
@@ -112,9 +113,39 @@ def test_wrong_sign_fails(tmp_path, monkeypatch):
         main()
 
 
-def test_missing_spectra_fail(tmp_path, monkeypatch):
+@pytest.mark.parametrize("name, message", [("cells.spice", "cells.spice"), ("noise_spectra_1.raw", "missing")])
+def test_missing_inputs_fail(tmp_path, monkeypatch, name, message):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     prepare(tmp_path, 1e-7, 4e-7)
-    (tmp_path / "noise_spectra_1.raw").unlink()
-    with pytest.raises(MeasureError, match="missing"):
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasureError, match=message):
         main()
+
+
+def test_drawn_csa_grouped_by_its_nets():
+    groups = drawn_groups((CASES / "noise_drawn_csa.spice").read_text())
+    assert groups == {
+        "x0": "input_device", "x1": "source_sink", "x2": "csa_other", "x3": "csa_other", "x4": "source_sink",
+        "x5": "csa_other", "x6": "feedback_resistors", "x7": "feedback_resistors", "x8": "source_sink",
+        "x9": "source_sink", "x10": "source_sink", "x11": "csa_other",
+    }
+
+
+def test_schematic_csa_has_no_drawn_groups():
+    cells = ".subckt csa in out range cal tp vdd vss ibp ibn\nXamp in out vdd vss ibp ibn csa_amp\n.ends\n"
+    assert drawn_groups(cells) == {}
+    with pytest.raises(MeasureError, match="no csa"):
+        drawn_groups(".subckt shaper out s\n.ends\n")
+
+
+def test_drawn_devices_take_their_net_groups():
+    drawn = drawn_groups((CASES / "noise_drawn_csa.spice").read_text())
+    devices = {"n.xdut.xcsa.x0.nsg13_hv_nmos": 3e-4, "n.xdut.xcsa.x7.nr1": 2e-4, "n.xdut.xcsa.x8.nr1": 2e-4,
+               "n.xdut.xshaper.xamp1.xminp.nsg13_hv_pmos": 2e-4}
+    grouped = shares(np.sqrt(21e-8), devices, drawn)
+    assert grouped["input_device"] == pytest.approx(3e-4)
+    assert grouped["feedback_resistors"] == pytest.approx(2e-4)
+    assert grouped["source_sink"] == pytest.approx(2e-4)
+    assert grouped["csa_other"] == 0
+    with pytest.raises(MeasureError, match="x99"):
+        shares(3e-4, {"n.xdut.xcsa.x99.nsg13_hv_nmos": 3e-4}, drawn)

@@ -6,7 +6,8 @@ with a time constant of about 210 us. A range pin adds a matched second feedback
 0 to 100 fC or 0 to 400 fC with a gain ratio of 4. A CR-RC² shaper of about 1 us peaking time and a
 differential buffer follow, and full scale in either range gives a 1.0 V differential peak. An on-chip 1 pF
 injection capacitor serves calibration. Every device is a thick-oxide sg13_hv transistor or a kit resistor or
-capacitor, and the supply is 3.0 to 3.6 V.
+capacitor, and the supply is 3.0 to 3.6 V. The datasheet (`doc/datasheet.md`) describes the channel for the
+designer who places it: ports, operating conditions, results at each corner, the long records and the curves.
 
 ```
             range     cal   tp
@@ -50,7 +51,7 @@ their schematics. Mismatch rows use the fixed seeds of that run.
 | Phase margin, buffer differential / common mode (deg) | at least 55 | 106 / 74 | 113 / 84 | 101 / 65 |
 | Power, idle (mW) | at most 14, typical | 10.5 | | |
 | Start-up after a 10 us supply ramp (ms) | at most 20 | 5.4 | 9.2 | 3.3 |
-| Model against transistors at 50 fC (%) | at most 3 | not built | | |
+| Model against transistors at 50 fC, low / high range (%) | at most 3 | 0.72 / 0.45 | 0.49 / 0.30 | 1.03 / 0.58 |
 
 The feedback decays with 288 and 229 times the peaking time in the low and high range at typical, and 143 and
 150 times at the fast corner (`transfer`, tau_f_over_tpeak_low and tau_f_over_tpeak_high); the specification
@@ -67,9 +68,11 @@ other net and 0.42 pF on `out` (`parasitics` bench), against the plan's budgets 
 5 fF is missed by the two low-range capacitor units' own edge capacitance (`doc/design_notes.md`). The picture
 of the core is `doc/csa_layout.png`.
 
-The channel's run ends SIGNOFF OPEN: every row is met except the two model rows, which wait for the Verilog-A
-model. `signoff/pending` lists those, the model and its fault, Magic's MIM.e marks that the layout build
-counts apart, and the missed coupling budget.
+The model row compares the Verilog-A model (`model/channel.va`), with parameters fitted by the `model` bench
+to block runs of the extracted core at the same corner, against the transistor channel's 50 fC peak. Both
+planted circuit faults (a wrong shaper capacitor and a slip in the model's damping term) and the layout fault
+are caught. `signoff/pending` holds Magic's MIM.e marks that the layout build counts apart, and the missed
+coupling budget.
 
 ## Ports
 
@@ -100,6 +103,11 @@ pytest, builds the core's GDS, runs `signoff run` whole on each configuration in
 | `make nodeset` | rewrites `tb/nodeset.spice`, the operating-point guesses for every node, after a change of the circuit or the drawing (`doc/failures/channel-operating-point.md`) |
 | `make crossings` | every channel bench at the five crossings of the corners, outside CI, into `doc/crossings.md` |
 | `make blocks`, `make overrange` | the block benches in `tb/blocks/` with plain ngspice, and the twice-full-scale run |
+| `make model` | builds `build/model/channel.osdi` from `model/channel.va` with OpenVAF |
+| `make model-fit` | the model bench at tt, slow and fast, which fits the model's parameters on the extracted core |
+| `make model-linearity`, `make model-calibration`, `make model-rate` | the model's records: linearity to twice full scale, the test-pulse scan and pulse trains at rising rate, into `doc/model_*.md` |
+| `make enc-sweep`, `make recovery` | ENC against detector capacitance and the recovery after 10 times full scale, on the extracted core at the three corners, into `doc/enc_sweep.md` and `doc/recovery.md` |
+| `make plots` | the datasheet's curves in `doc/*.png`, from the last `signoff run signoff/channel.toml` and the ENC sweep |
 
 A whole `bash .ci/run` took 805 and 879 s of wall time on 8 cores over two runs in a clean clone with an empty
 HOME; the channel's sign-off run on the extracted core is most of it (549 to 605 s for its rows and 188 to 207 s
@@ -113,10 +121,10 @@ for its fault).
 | IHP SG13G2 kit 0.3.0 under `PDK_ROOT` | device models (sg13_hv MOS, rhigh, rppd, cap_cmim) and Magic's device generators |
 | Magic 8.3 | drawing the core from the kit's generators, and its own DRC |
 | `signoff` | the sign-off: it runs the benches at each corner and judges every row; for the drawn core also the kit's KLayout DRC, Magic's extraction and Netgen's LVS. Only a last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that all that failed is on the pending list |
-| Python 3 with numpy, scipy, pytest and klayout (`requirements.txt`) | measurement scripts in `measure/` and their tests, the GDS fix and the layout picture |
+| OpenVAF | compiles the Verilog-A model for ngspice's OSDI |
+| Python 3 with numpy, scipy, matplotlib, pytest and klayout (`requirements.txt`) | measurement scripts in `measure/`, the model's extraction and records in `model/`, their tests, the GDS fix, the layout picture and the plots |
 | GNU make, patch | the targets, and the planted faults that sign-off applies |
 
-OpenVAF will be needed for the Verilog-A model, which is not built yet.
 
 ## Repository
 
@@ -124,8 +132,9 @@ OpenVAF will be needed for the Verilog-A model, which is not built yet.
 |---|---|
 | `cells/` | one SPICE subcircuit a block (`csa_amp`, `csa_feedback`, `shaper`, `out_buffer`, `bias`), with `csa` and `channel` above them |
 | `layout/` | `csa.tcl`, the Magic script that draws `csa`, the GDS fix and the picture script |
-| `tb/` | the channel benches (`transfer`, `ratio`, `offset`, `noise`, `stability`, `power`, `startup`), the core's `csa_ratio`, their shared fixture and operating-point guesses, and the crossings configuration; `tb/blocks/` has the block benches |
-| `measure/` | Python measurements: nonlinearity fit, noise shares, Tian loop probe and phase margin, start-up settling, wiring capacitance, the crossings table and the operating-point guesses |
+| `tb/` | the channel benches (`transfer`, `ratio`, `offset`, `noise`, `stability`, `power`, `startup`), the core's `csa_ratio`, their shared fixture and operating-point guesses, and the crossings and records configurations; `tb/blocks/` has the block benches, `tb/model/` the model bench's decks and `tb/records/` the long transistor records |
+| `model/` | the Verilog-A model, its parameter extraction and model bench, and its long records |
+| `measure/` | Python measurements: nonlinearity fit, noise shares, Tian loop probe and phase margin, start-up settling, wiring capacitance, the crossings table, the operating-point guesses, the transistor records and the plots |
 | `tests/` | pytest tests, `cases/` with inputs written here, `faults/` with the planted faults |
 | `signoff/` | `channel.toml` and `csa.toml`, the copied limits and the pending list |
-| `doc/` | design review, design notes, the crossings, the layout picture, and a note on each design failure in `doc/failures/` |
+| `doc/` | the datasheet with its curves, design review, design notes, the crossings and the long records, and a note on each design failure in `doc/failures/` |

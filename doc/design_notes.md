@@ -99,3 +99,33 @@ time of the extracted core against the default sparse solver, with the same figu
 bench at typical, extracted core). The noise bench keeps the default solver, because KLU breaks `.noise`, and so
 does the start-up bench, whose 25 ms power-up took 41 s at the fast corner with the default solver and had
 not finished after 12 minutes with KLU (scratch runs of the sign-off deck, extracted core).
+
+## Verilog-A model
+
+`model/channel.va` is the channel as a chain of linear stages. The charge amplifier is one pole with open-loop
+gain a0 and unity-gain frequency f_unity, closed by cf and rf of the selected range; the test pulse injects
+through c_inject when `cal_on` is set. The shaper is the CR stage (gain_cr, tau_cr) followed by its
+amplifier's closed loop as a second-order section, then the two-pole stage (gain_lp, tau_lp, q_lp) and one pole
+for its amplifier. The buffer is a second-order section with gain 2. `range_high` and `cal_on` are parameters,
+because the pins are static.
+
+The model bench (`model/bench.py`, run by `signoff run` at every corner) fits every parameter from block runs
+on the extracted core, never from the channel's output pulse:
+
+| Run | Parameters |
+|---|---|
+| 50 fC step of the core with the shaper as its load, low range at 150 and 300 pF, high range at 150 pF | a0 from the gain at the two detector capacitances, cf of each range from its gain, f_unity from the low range's rise |
+| 125 us of the same step in each range | rf of each range, from the decay between 20 and 120 us |
+| 50 mV test pulse in the low range | c_inject, against the detector's step |
+| AC of the shaper with the buffer as its load, 1 kHz to 30 MHz | the CR stage from `stage1 / out`, the two-pole stage from `s / stage1`, fitted from 3 kHz to 5 MHz |
+| AC of the buffer with its output load | the buffer's gain and poles, its operating point for out_cm |
+
+The model then runs the 50 fC pulse in each range beside the transistor channel. Its peak is 0.30 to 1.03%
+from the transistors' over the three corners and both ranges (`signoff sim signoff/channel.toml model --corner
+tt,slow,fast`), against the specification's 3%. The model peaks 7 to 20 ns early, mostly because the
+amplifier's rise has a slow tail that one pole does not follow. The first attempts at this extraction, and
+why they failed, are in `doc/failures/model-extraction.md`.
+
+The model has no clipping, no noise and no offset. The records that run on it (`make model-linearity`,
+`make model-calibration`, `make model-rate`) are only valid inside the transistors' linear range, which the
+twice-full-scale run found to reach at least twice full scale at typical and slow.
