@@ -84,13 +84,13 @@ model-fit: tools layout model
 
 # records on the model, outside CI
 model-linearity: model-fit
-	$(PYTHON) -m model.records linearity > doc/model_linearity.md
+	$(PYTHON) -m model.records linearity doc/model_linearity.md
 
 model-calibration: model-fit
-	$(PYTHON) -m model.records calibration > doc/model_calibration.md
+	$(PYTHON) -m model.records calibration doc/model_calibration.md
 
 model-rate: model-fit
-	$(PYTHON) -m model.records rate > doc/model_rate.md
+	$(PYTHON) -m model.records rate doc/model_rate.md
 
 # ENC against detector capacitance and recovery after 10 times full scale, extracted core, outside CI
 enc-sweep: tools layout

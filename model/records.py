@@ -1,8 +1,10 @@
 """Records on the Verilog-A model that are too long for CI: linearity, the calibration scan and pulse trains.
 
-Each record reads the parameters that the model bench fitted at tt, slow and fast (make model-fit) and prints
-a Markdown table.
+Each record reads the parameters that the model bench fitted at tt, slow and fast (make model-fit) and writes
+a Markdown page.
 """
+import contextlib
+import io
 import sys
 from pathlib import Path
 
@@ -205,7 +207,7 @@ def order(item):
     return CORNERS.index(corner), name != "low"
 
 
-COMMAND = "`make {target}` (`python3 -m model.records {record}`), on the model fitted by the model bench at tt, slow and fast on the extracted core"
+COMMAND = "`make {target}` (`python3 -m model.records {record} doc/model_{record}.md`), on the model fitted by the model bench at tt, slow and fast on the extracted core"
 
 
 def write_linearity():
@@ -256,9 +258,14 @@ RECORDS = {"linearity": write_linearity, "calibration": write_calibration, "rate
 
 
 def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in RECORDS:
-        raise MeasureError(f"usage: python3 -m model.records {{{','.join(RECORDS)}}}")
-    RECORDS[sys.argv[1]]()
+    if len(sys.argv) != 3 or sys.argv[1] not in RECORDS:
+        raise MeasureError(f"usage: python3 -m model.records {{{','.join(RECORDS)}}} PAGE")
+
+    # the page is written only once the whole record has run, so a failed run leaves the last page in place
+    page = io.StringIO()
+    with contextlib.redirect_stdout(page):
+        RECORDS[sys.argv[1]]()
+    Path(sys.argv[2]).write_text(page.getvalue())
 
 
 if __name__ == "__main__":

@@ -73,10 +73,9 @@ Every port of the core is labelled on metal in its top cell.
 
 ## Results
 
-All figures in this table come from one `signoff run signoff/channel.toml` of the final code, at its three
-corners: typical (tt, 3.3 V, 27 C), slow (ss with worst-case resistors and capacitors, 3.0 V, -40 C) and fast
-(ff with best-case passives, 3.6 V, 85 C). The run's own table is `build/signoff/channel/spec/table.md`. The
-source column says whether a figure comes from the transistor channel with its extracted core, or from the
+All figures in this table come from one `signoff run signoff/channel.toml` of commit 8797e34, which ended
+SIGNOFF PASS with both planted faults caught, at its three corners: typical (tt, 3.3 V, 27 C), slow (ss with worst-case resistors and capacitors, 3.0 V, -40 C) and fast
+(ff with best-case passives, 3.6 V, 85 C). The source column says whether a figure comes from the transistor channel with its extracted core, or from the
 Verilog-A model compared with it.
 
 | Figure | Limit | Typical | Slow | Fast | Source |
@@ -111,8 +110,8 @@ which runs the kit's KLayout DRC, LVS, and the gain ratio through the injection 
 
 The pulse peaks 0.82 to 1.18 us after the charge arrives, with the fast corner earliest. The model's pulse
 (dotted) peaks 7 to 20 ns earlier than the transistors' in every case. The curves are the model bench's own
-runs in the sign-off (transistor channel with its extracted core, and the fitted model), made into a picture
-by `make plots`.
+runs in that sign-off run (transistor channel with its extracted core, and the fitted model), drawn by
+`make plots`.
 
 ## Noise
 
@@ -133,15 +132,15 @@ both set by the fast corner.
 
 ![Each block's share of the ENC](noise_shares.png)
 
-The shares come from the `noise` bench at 150 pF (extracted core), one bar a group of devices, added in
-quadrature to the total. The input device leads in the low range. In the high range the shaper's first stage
+The shares come from the `noise` bench of the same run at 150 pF (extracted core), one bar a group of
+devices, and add in quadrature to the total. The input device leads in the low range. In the high range the shaper's first stage
 and the stages after it come close to the input device.
 
 ## Linearity and range
 
 ![Nonlinearity residuals of the transistor channel](linearity.png)
 
-The `transfer` bench runs eight charges up to full scale in each range at every corner. The residuals from the
+The `transfer` bench of the same run takes eight charges up to full scale in each range at every corner. The residuals from the
 straight line stay under 0.05% of full scale. The two largest are single points (25 fC at typical and 50 fC at
 the slow corner, low range) whose neighbours lie on the line; they were not traced further. The twice-full-scale run (`make overrange`, schematic) found no
 stage clipping at typical or slow, and the peaks doubled to within 0.1%.

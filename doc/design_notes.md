@@ -98,7 +98,9 @@ The pulse and idle decks (transfer, ratio, offset, power) solve with KLU (`.opti
 time of the extracted core against the default sparse solver, with the same figures to five digits (ratio
 bench at typical, extracted core). The noise bench keeps the default solver, because KLU breaks `.noise`, and so
 does the start-up bench, whose 25 ms power-up took 41 s at the fast corner with the default solver and had
-not finished after 12 minutes with KLU (scratch runs of the sign-off deck, extracted core).
+not finished after 12 minutes with KLU (scratch runs of the sign-off deck, extracted core). The 2 ms recovery
+record keeps it too: with KLU its run had not finished after 10 minutes, against 94 s with the default solver
+(scratch runs of `tb/records/recovery.sp`, extracted core).
 
 ## Verilog-A model
 

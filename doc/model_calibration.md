@@ -1,6 +1,6 @@
 # Calibration scan of the model
 
-Made by `make model-calibration` (`python3 -m model.records calibration`), on the model fitted by the model bench at tt, slow and fast on the extracted core. With `cal` high, `tp` steps down from 0 to 100 mV (low range) or 400 mV (high range) in ten equal steps, and each peak is read as the detector charge that gives the same peak. The slope of that charge against the step is the injection capacitance that calibration must use, and the nonlinearity is that of the scan's peaks.
+Made by `make model-calibration` (`python3 -m model.records calibration doc/model_calibration.md`), on the model fitted by the model bench at tt, slow and fast on the extracted core. With `cal` high, `tp` steps down from 0 to 100 mV (low range) or 400 mV (high range) in ten equal steps, and each peak is read as the detector charge that gives the same peak. The slope of that charge against the step is the injection capacitance that calibration must use, and the nonlinearity is that of the scan's peaks.
 
 | Corner | Range | Charge per test-pulse volt (fC/mV) | Nonlinearity of the scan (%) |
 |---|---|---|---|

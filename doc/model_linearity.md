@@ -1,6 +1,6 @@
 # Linearity of the model
 
-Made by `make model-linearity` (`python3 -m model.records linearity`), on the model fitted by the model bench at tt, slow and fast on the extracted core. Each range runs 81 detector charges from zero to twice full scale (2.5 fC steps in the low range, 10 fC in the high range). The nonlinearity is the largest residual from the least-squares line, in percent of the line's output at the largest charge of the span. The model's equations are linear, so these figures are the run's numerical floor. The transistor channel's own nonlinearity comes from the transfer bench at every corner, and its twice-full-scale run (make overrange) found no clipping.
+Made by `make model-linearity` (`python3 -m model.records linearity doc/model_linearity.md`), on the model fitted by the model bench at tt, slow and fast on the extracted core. Each range runs 81 detector charges from zero to twice full scale (2.5 fC steps in the low range, 10 fC in the high range). The nonlinearity is the largest residual from the least-squares line, in percent of the line's output at the largest charge of the span. The model's equations are linear, so these figures are the run's numerical floor. The transistor channel's own nonlinearity comes from the transfer bench at every corner, and its twice-full-scale run (make overrange) found no clipping.
 
 | Corner | Range | Gain (mV/fC) | Nonlinearity to full scale (%) | Nonlinearity to twice full scale (%) |
 |---|---|---|---|---|

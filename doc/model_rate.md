@@ -1,6 +1,6 @@
 # Pulse trains on the model
 
-Made by `make model-rate` (`python3 -m model.records rate`), on the model fitted by the model bench at tt, slow and fast on the extracted core. Pulses of half full scale (50 fC low range, 200 fC high range) arrive at a fixed rate for eight feedback time constants or six periods, whichever is longer. The baseline shift is the differential output just before the last pulse, against the quiet baseline. The last pulse's maximum is given above the quiet baseline and above its own shifted baseline.
+Made by `make model-rate` (`python3 -m model.records rate doc/model_rate.md`), on the model fitted by the model bench at tt, slow and fast on the extracted core. Pulses of half full scale (50 fC low range, 200 fC high range) arrive at a fixed rate for eight feedback time constants or six periods, whichever is longer. The baseline shift is the differential output just before the last pulse, against the quiet baseline. The last pulse's maximum is given above the quiet baseline and above its own shifted baseline.
 
 | Corner | Range | Rate (kHz) | Baseline shift (mV) | Peak above quiet baseline (V) | Peak above own baseline (V) |
 |---|---|---|---|---|---|
