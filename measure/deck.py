@@ -1,13 +1,44 @@
 """Decks for the command benches: signoff's models and cells, then a bench file's own lines."""
+import os
 import re
 import subprocess
 from pathlib import Path
+
+import numpy as np
 
 from measure.common import MeasureError
 from measure.netlist import logical_lines, strip_comment
 
 ROOT = Path(__file__).resolve().parent.parent
 OWN_CELLS = ("csa.spice", "channel.spice", "csa_amp.spice", "csa_feedback.spice")
+
+
+def signoff_inputs():
+    """The models and the cells' text that signoff gives a command bench."""
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
+    return header, Path(netlist).read_text()
+
+
+def read_wrdata(path, vectors, complex_values=False):
+    """The first column and each vector that ngspice's wrdata wrote with wr_singlescale set."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path.name} is missing, so its simulation did not finish")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasureError(f"{path.name} is garbled: {error}") from None
+    width = 1 + vectors * (2 if complex_values else 1)
+    if data.shape[1] != width or data.shape[0] < 2:
+        raise MeasureError(f"{path.name} has {data.shape[1]} columns and {data.shape[0]} rows, expected {width} columns")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name} holds a value that is not finite")
+    if complex_values:
+        return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(vectors)]
+    return data[:, 0], [data[:, 1 + k] for k in range(vectors)]
 
 
 def cell_text(cells):

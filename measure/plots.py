@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 from measure.common import MeasureError, main_guard, read_table  # noqa: E402
-from model import extract  # noqa: E402
+from measure.deck import read_wrdata  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 RUN = ROOT / "build/signoff/channel/spec"
@@ -48,7 +48,7 @@ def pulses():
         for corner in CORNERS:
             folder = RUN / "model" / corner
             for prefix, style, label in (("channel_pulse", "-", corner), ("model_pulse", ":", None)):
-                time, (outp, outn) = extract.read_wrdata(folder / f"{prefix}_{code}.txt", 2)
+                time, (outp, outn) = read_wrdata(folder / f"{prefix}_{code}.txt", 2)
                 diff = outp - outn
                 baseline = diff[(time > START - 0.4e-6) & (time < START)].mean()
                 axis.plot((time - START) * 1e6, (diff - baseline) * 1e3, style, color=COLOURS[corner], label=label)

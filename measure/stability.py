@@ -3,15 +3,12 @@
 Run by signoff as a command bench: it reads the cells of $SIGNOFF_NETLIST and the models of
 $SIGNOFF_HEADER, inserts the probes, runs one ngspice deck in $SIGNOFF_DIR and prints the figures.
 """
-import os
 import subprocess
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from measure.common import MeasureError, main_guard, print_figure, run_folder
-from measure.deck import bench_body, cell_text
+from measure.deck import bench_body, cell_text, read_wrdata, signoff_inputs
 from measure.loopgain import phase_margin, tian
 from measure.netlist import insert_probe, split_at_amplifier
 
@@ -85,16 +82,7 @@ def loop_commands(loop):
 
 def read_sweep(path, columns):
     """Frequency and the complex columns that wrdata wrote, in order."""
-    if not path.is_file():
-        raise MeasureError(f"{path.name} is missing, so ngspice did not finish that loop")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path.name} is garbled: {error}") from None
-    if data.shape[1] != 1 + 2 * columns or data.shape[0] < 2:
-        raise MeasureError(f"{path.name} has {data.shape[1]} columns and {data.shape[0]} rows, expected {1 + 2 * columns} columns")
-    values = [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(columns)]
-    return data[:, 0], values
+    return read_wrdata(path, columns, complex_values=True)
 
 
 def loop_gain(mode, values):
@@ -133,12 +121,9 @@ def build_deck(header, cells, bench):
 
 def main():
     folder = run_folder()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
+    header, netlist = signoff_inputs()
     deck = folder / "stability_run.sp"
-    deck.write_text(build_deck(header, Path(netlist).read_text(), ROOT / "tb/stability.sp"))
+    deck.write_text(build_deck(header, netlist, ROOT / "tb/stability.sp"))
     result = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=1800)
     (folder / "stability_ngspice.log").write_text(result.stdout + result.stderr)
     failed = [line for line in result.stdout.splitlines() if line.strip().lower().startswith("error")]

@@ -2,14 +2,13 @@
 
 Run by signoff as a command bench with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the extracted core among the cells).
 """
-import os
 import subprocess
 from pathlib import Path
 
 import numpy as np
 
 from measure.common import MeasureError, main_guard, print_figure, run_folder
-from measure.deck import bench_body, cell_text, finish, start, write_deck
+from measure.deck import bench_body, cell_text, finish, read_wrdata, signoff_inputs, start, write_deck
 from model import extract
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -34,23 +33,23 @@ def block_parameters(folder):
     """Every model parameter, from the runs of csa_step, shaper_ac and buffer_ac in the folder."""
     steps = {}
     for run in ("low_150p", "low_300p", "high_150p"):
-        time, (out,) = extract.read_wrdata(folder / f"csa_step_{run}.txt", 1)
+        time, (out,) = read_wrdata(folder / f"csa_step_{run}.txt", 1)
         steps[run] = extract.step_response(time, out, START, CHARGE)
     decays = {}
     for name in ("low", "high"):
-        time, (out,) = extract.read_wrdata(folder / f"csa_decay_{name}.txt", 1)
+        time, (out,) = read_wrdata(folder / f"csa_decay_{name}.txt", 1)
         decays[name] = extract.decay_time(time, out, START)
     parameters = extract.charge_amplifier(steps["low_150p"], steps["low_300p"], steps["high_150p"], decays["low"], decays["high"],
                                           DETECTOR, DETECTOR_LARGE)
 
-    time, (detector_out,) = extract.read_wrdata(folder / "csa_step_low_150p.txt", 1)
-    tp_time, (tp_out,) = extract.read_wrdata(folder / "csa_step_tp.txt", 1)
+    time, (detector_out,) = read_wrdata(folder / "csa_step_low_150p.txt", 1)
+    tp_time, (tp_out,) = read_wrdata(folder / "csa_step_tp.txt", 1)
     parameters["c_inject"] = extract.injection(tp_time, np.interp(tp_time, time, detector_out), tp_out, START, CHARGE, TP_STEP)
 
-    frequency, (out, stage1, s) = extract.read_wrdata(folder / "shaper_ac.txt", 3, complex_values=True)
+    frequency, (out, stage1, s) = read_wrdata(folder / "shaper_ac.txt", 3, complex_values=True)
     shaper, shaper_rms = extract.shaper(frequency, out, stage1, s)
     parameters.update(shaper)
-    frequency, (s, vref, outp, outn) = extract.read_wrdata(folder / "buffer_ac.txt", 4, complex_values=True)
+    frequency, (s, vref, outp, outn) = read_wrdata(folder / "buffer_ac.txt", 4, complex_values=True)
     buffer, buffer_rms = extract.output_buffer(frequency, s, vref, outp, outn)
     parameters.update(buffer)
     parameters["out_cm"] = read_common_mode(folder / "buffer_op.txt")
@@ -74,7 +73,7 @@ def pulses(folder, prefix):
     """Peak and peaking time of the 50 fC pulse in each range."""
     found = {}
     for code in RANGES:
-        time, (outp, outn) = extract.read_wrdata(folder / f"{prefix}_{code}.txt", 2)
+        time, (outp, outn) = read_wrdata(folder / f"{prefix}_{code}.txt", 2)
         found[code] = extract.pulse_peak(time, outp - outn, START)
         if found[code][0] <= 0:
             raise MeasureError(f"{prefix} in range {code} has a negative peak, so the sign is wrong")
@@ -83,11 +82,8 @@ def pulses(folder, prefix):
 
 def main():
     folder = run_folder()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    if not header or not netlist:
-        raise MeasureError("SIGNOFF_HEADER and SIGNOFF_NETLIST must name the models and the cells")
-    cells, _ = cell_text(Path(netlist).read_text())
+    header, netlist = signoff_inputs()
+    cells, _ = cell_text(netlist)
     compile_model(folder)
 
     # block runs and the transistor channel, side by side, one thread each

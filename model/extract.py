@@ -1,6 +1,5 @@
 """Parameters of the Verilog-A channel from block simulations: the charge amplifier's step, the shaper's and the buffer's AC."""
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 from scipy.optimize import least_squares, minimize_scalar
@@ -12,25 +11,6 @@ PULSE_WIDTH = 10e-9
 PULSE_MIDDLE = 5.5e-9
 FIT_BAND = (3e3, 5e6)
 FIT_LIMIT = 0.02
-
-
-def read_wrdata(path, vectors, complex_values=False):
-    """The first column and each vector that ngspice's wrdata wrote with wr_singlescale set."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path.name} is missing, so its simulation did not finish")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasureError(f"{path.name} is garbled: {error}") from None
-    width = 1 + vectors * (2 if complex_values else 1)
-    if data.shape[1] != width or data.shape[0] < 10:
-        raise MeasureError(f"{path.name} has {data.shape[1]} columns and {data.shape[0]} rows, expected {width} columns")
-    if not np.all(np.isfinite(data)):
-        raise MeasureError(f"{path.name} holds a value that is not finite")
-    if complex_values:
-        return data[:, 0], [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(vectors)]
-    return data[:, 0], [data[:, 1 + k] for k in range(vectors)]
 
 
 def pulse_response(time, tau):

@@ -11,7 +11,7 @@ from pathlib import Path
 import numpy as np
 
 from measure.common import MeasureError, main_guard, read_table
-from measure.deck import finish, start
+from measure.deck import finish, read_wrdata, start
 from measure.transfer import inl_percent
 from model import extract
 
@@ -192,7 +192,7 @@ def rate(parameters_by_corner, rates=RATES):
             runs[corner] = run(corner, f"rate_{rate_hz:.0f}", circuit, control)
         for corner, (process, folder) in runs.items():
             finish(process)
-            time, (outp_low, outn_low, outp_high, outn_high) = extract.read_wrdata(folder / "train.txt", 4)
+            time, (outp_low, outn_low, outp_high, outn_high) = read_wrdata(folder / "train.txt", 4)
             for name, diff in (("low", outp_low - outn_low), ("high", outp_high - outn_high)):
                 results[corner, name, rate_hz] = baseline_shift(time, diff, 1e-6, period)
     return results

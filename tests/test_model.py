@@ -7,7 +7,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.deck import bench_body, first_guesses
+from measure.deck import bench_body, first_guesses, read_wrdata
 from model import extract
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -138,14 +138,14 @@ def test_pulse_peak_takes_the_larger_excursion_in_both_orders():
 
 def test_read_wrdata_fails_on_missing_short_and_garbled_files(tmp_path):
     with pytest.raises(MeasureError, match="missing"):
-        extract.read_wrdata(tmp_path / "absent.txt", 1)
+        read_wrdata(tmp_path / "absent.txt", 1)
     path = tmp_path / "short.txt"
     path.write_text("\n".join(f"{k} {k}" for k in range(20)))
     with pytest.raises(MeasureError, match="columns"):
-        extract.read_wrdata(path, 2)
+        read_wrdata(path, 2)
     path.write_text("0 1\n1 two\n")
     with pytest.raises(MeasureError, match="garbled"):
-        extract.read_wrdata(path, 1)
+        read_wrdata(path, 1)
 
 
 def test_first_guesses_keep_only_the_nodes_of_a_block_bench():
@@ -183,7 +183,7 @@ wrdata pulse.txt v(outp) v(outn)
 .end
 """)
     subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, check=True, capture_output=True, timeout=120)
-    time, (outp, outn) = extract.read_wrdata(tmp_path / "pulse.txt", 2)
+    time, (outp, outn) = read_wrdata(tmp_path / "pulse.txt", 2)
     return extract.pulse_peak(time, outp - outn, START)
 
 

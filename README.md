@@ -27,11 +27,13 @@ designer who places it: ports, operating conditions, results at each corner, the
 
 ## Results
 
-All figures are from one `signoff run signoff/channel.toml` at the three corners of the specification: typical
+All figures are from one `signoff run signoff/channel.toml` of commit 8797e34, which ended SIGNOFF PASS, at
+the three corners of the specification: typical
 (tt, 3.3 V, 27 C), slow (ss with worst-case resistors and capacitors, 3.0 V, -40 C) and fast (ff with best-case
-passives, 3.6 V, 85 C). Every figure comes from the extracted core: the charge amplifier and its feedback
-(`csa`) are simulated from their drawn layout with its wiring capacitance, the shaper, buffer and bias from
-their schematics. Mismatch rows use the fixed seeds of that run.
+passives, 3.6 V, 85 C). Every transistor figure comes from the extracted core: the charge amplifier and its
+feedback (`csa`) are simulated from their drawn layout with its wiring capacitance, the shaper, buffer and bias
+from their schematics. The model row compares the Verilog-A model with that channel. Mismatch rows use the
+fixed seeds of that run.
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -68,9 +70,9 @@ other net and 0.42 pF on `out` (`parasitics` bench), against the plan's budgets 
 5 fF is missed by the two low-range capacitor units' own edge capacitance (`doc/design_notes.md`). The picture
 of the core is `doc/csa_layout.png`.
 
-The model row compares the Verilog-A model (`model/channel.va`), with parameters fitted by the `model` bench
-to block runs of the extracted core at the same corner, against the transistor channel's 50 fC peak. Both
-planted circuit faults (a wrong shaper capacitor and a slip in the model's damping term) and the layout fault
+The Verilog-A model (`model/channel.va`) takes its parameters from the `model` bench, which fits them to block
+runs of the extracted core at the same corner and then compares the model's 50 fC peak with the transistor
+channel's. Both planted circuit faults (a wrong shaper capacitor and a slip in the model's damping term) and the layout fault
 are caught. `signoff/pending` holds Magic's MIM.e marks that the layout build counts apart, and the missed
 coupling budget.
 
@@ -109,9 +111,9 @@ pytest, builds the core's GDS, runs `signoff run` whole on each configuration in
 | `make enc-sweep`, `make recovery` | ENC against detector capacitance and the recovery after 10 times full scale, on the extracted core at the three corners, into `doc/enc_sweep.md` and `doc/recovery.md` |
 | `make plots` | the datasheet's curves in `doc/*.png`, from the last `signoff run signoff/channel.toml` and the ENC sweep |
 
-A whole `bash .ci/run` took 805 and 879 s of wall time on 8 cores over two runs in a clean clone with an empty
-HOME; the channel's sign-off run on the extracted core is most of it (549 to 605 s for its rows and 188 to 207 s
-for its fault).
+A whole `bash .ci/run` took 1123 s of wall time on 8 cores in a clean clone with an empty HOME; the channel's
+sign-off run on the extracted core is most of it (775 s for its rows, the model bench among them, and 268 s for
+its two faults).
 
 ## Tools
 
