@@ -2,12 +2,13 @@
 
 This IP is one channel of a multichannel readout chip for ionization detectors. A continuous-reset charge
 amplifier integrates the detector charge on a cap_cmim feedback capacitor, discharged by an rhigh resistor
-with a time constant of about 210 us. A range pin adds a matched second feedback branch, so the same channel covers
-0 to 100 fC or 0 to 400 fC with a gain ratio of 4. A CR-RC² shaper of about 1 us peaking time and a
-differential buffer follow, and full scale in either range gives a 1.0 V differential peak. An on-chip 1 pF
-injection capacitor serves calibration. Every device is a thick-oxide sg13_hv transistor or a kit resistor or
-capacitor, and the supply is 3.0 to 3.6 V. The datasheet (`doc/datasheet.md`) describes the channel for the
-designer who places it: ports, operating conditions, results at each corner, the long records and the curves.
+with a time constant of about 290 us (low range) and 220 us (high range) at typical. A range pin adds a
+matched second feedback branch, so the same channel covers 0 to 100 fC or 0 to 400 fC with a gain ratio of 4.
+A CR-RC² shaper of about 1 us peaking time and a differential buffer follow, and full scale in either range
+gives a 1.0 V differential peak. An on-chip 1 pF injection capacitor serves calibration. Every device is a
+thick-oxide sg13_hv transistor or a kit resistor or capacitor, and the supply is 3.0 to 3.6 V. The datasheet
+(`doc/datasheet.md`) describes the channel for the designer who places it: ports, operating conditions,
+results at each corner, the long records and the curves.
 
 ```
             range     cal   tp
@@ -111,9 +112,9 @@ pytest, builds the core's GDS, runs `signoff run` whole on each configuration in
 | `make enc-sweep`, `make recovery` | ENC against detector capacitance and the recovery after 10 times full scale, on the extracted core at the three corners, into `doc/enc_sweep.md` and `doc/recovery.md` |
 | `make plots` | the datasheet's curves in `doc/*.png`, from the last `signoff run signoff/channel.toml` and the ENC sweep |
 
-A whole `bash .ci/run` took 1123 s of wall time on 8 cores in a clean clone with an empty HOME; the channel's
-sign-off run on the extracted core is most of it (775 s for its rows, the model bench among them, and 268 s for
-its two faults).
+A whole `bash .ci/run` took 1123 and 1228 s of wall time on 8 cores over two runs in a clean clone with an
+empty HOME; the channel's sign-off run on the extracted core is most of it (775 to 900 s for its rows, the
+model bench among them, and 250 to 268 s for its two faults).
 
 ## Tools
 
