@@ -7,7 +7,8 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.deck import bench_body, first_guesses, read_wrdata
+from measure.deck import bench_body, finish, first_guesses, read_wrdata, signoff_inputs, start
+from model.bench import read_common_mode
 from model import extract
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -196,3 +197,44 @@ def test_model_gives_the_ideal_cr_rc2_peak(tmp_path):
     peak, when = run_model(tmp_path, card, charge=200e-15)
     assert peak == pytest.approx(200e-15 / 8e-12 * 14 * 2.7 * 2 * 2 / np.e ** 2, rel=0.005)
     assert when == pytest.approx(2 * tau, abs=10e-9)
+
+
+def test_finish_fails_on_an_error_line_and_on_the_exit_code(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    good = tmp_path / "good.sp"
+    good.write_text("* good\nR1 a 0 1k\nV1 a 0 1\n.control\nop\n.endc\n.end\n")
+    finish(start(good, tmp_path))
+    bad = tmp_path / "bad.sp"
+    bad.write_text("* bad\nR1 a 0 1k\nV1 a 0 1\n.control\nop\nlet x = v(nothere)\n.endc\n.end\n")
+    with pytest.raises(MeasureError, match="bad.log"):
+        finish(start(bad, tmp_path))
+    process = subprocess.Popen(["false"])
+    (tmp_path / "false.log").write_text("")
+    with pytest.raises(MeasureError, match="ngspice failed"):
+        finish((process, tmp_path / "false.log"))
+
+
+def test_signoff_inputs_need_both_variables(tmp_path, monkeypatch):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(".subckt shaper out s\n.ends\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(cells))
+    assert signoff_inputs() == (str(tmp_path / "header.spice"), cells.read_text())
+    monkeypatch.delenv("SIGNOFF_NETLIST")
+    with pytest.raises(MeasureError, match="SIGNOFF_NETLIST"):
+        signoff_inputs()
+
+
+def test_common_mode_is_read_or_fails(tmp_path):
+    path = tmp_path / "buffer_op.txt"
+    with pytest.raises(MeasureError, match="missing"):
+        read_common_mode(path)
+    path.write_text("out_cm 1.4887\n")
+    assert read_common_mode(path) == pytest.approx(1.4887)
+    path.write_text("out_cm\n")
+    with pytest.raises(MeasureError, match="not 'out_cm value'"):
+        read_common_mode(path)
+    path.write_text("out_cm nan1\n")
+    with pytest.raises(MeasureError, match="not a number"):
+        read_common_mode(path)

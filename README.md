@@ -2,8 +2,9 @@
 
 This IP is one channel of a multichannel readout chip for ionization detectors. A continuous-reset charge
 amplifier integrates the detector charge on a cap_cmim feedback capacitor, discharged by an rhigh resistor
-with a time constant of about 290 us (low range) and 220 us (high range) at typical. A range pin adds a
-matched second feedback branch, so the same channel covers 0 to 100 fC or 0 to 400 fC with a gain ratio of 4.
+with a time constant of about 290 us (low range) and 220 us (high range) at typical (`transfer` bench,
+extracted core). A range pin adds a matched second feedback branch, so the same channel covers 0 to 100 fC or
+0 to 400 fC with a gain ratio of 4.
 A CR-RC² shaper of about 1 us peaking time and a differential buffer follow, and full scale in either range
 gives a 1.0 V differential peak. An on-chip 1 pF injection capacitor serves calibration. Every device is a
 thick-oxide sg13_hv transistor or a kit resistor or capacitor, and the supply is 3.0 to 3.6 V. The datasheet

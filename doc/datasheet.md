@@ -35,10 +35,10 @@ input. The injection capacitor loads `in` by 1 pF whether `cal` is high or low.
 The shaper's first stage is a CR with a gain of 14 (Ca = 10 pF, Ca' = 0.714 pF, Ra = 544 kOhm), and its second
 stage a multiple-feedback low-pass with two equal real poles and a gain of 2.7. Every RC product is 0.389 us.
 The buffer computes `outp - outn = 2 (s - vref)` with 25 and 50 kOhm rppd resistors and a 1.2 MHz closed-loop
-bandwidth. The bias block mirrors the 20 uA `ibias` into every block and makes `vref` (0.45 vdd) and its
+bandwidth (`tb/blocks/out_buffer.sp`, schematic). The bias block mirrors the 20 uA `ibias` into every block and makes `vref` (0.45 vdd) and its
 filtered copy `vref_q`. The channel has no loop that needs a start-up circuit.
 
-Only `csa` is drawn (372 x 594 um, 0.22 mm², `doc/csa_layout.png`). The shaper, buffer and bias are schematics
+Only `csa` is drawn (372 x 594 um, 0.22 mm² as csa.area_um2 of `signoff run signoff/csa.toml`, `doc/csa_layout.png`). The shaper, buffer and bias are schematics
 with estimated wire loads, and every simulation of the channel uses the drawn core's extraction with its
 wiring capacitance.
 

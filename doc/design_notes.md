@@ -100,7 +100,9 @@ bench at typical, extracted core). The noise bench keeps the default solver, bec
 does the start-up bench, whose 25 ms power-up took 41 s at the fast corner with the default solver and had
 not finished after 12 minutes with KLU (scratch runs of the sign-off deck, extracted core). The 2 ms recovery
 record keeps it too: with KLU its run had not finished after 10 minutes, against 94 s with the default solver
-(scratch runs of `tb/records/recovery.sp`, extracted core).
+(scratch runs of `tb/records/recovery.sp`, extracted core). The ENC sweep saves its transient nodes with
+`save` inside `.control` and clears them after each run, because a `.save` card in the deck stops `.noise`
+with "no data saved".
 
 ## Verilog-A model
 
