@@ -3,12 +3,13 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/channel.toml
 TYPICAL := transfer noise power
+TYPICAL_RUNS := build/signoff/channel.typical
 TOOLS := ngspice magic openvaf $(SIGNOFF) $(PYTHON) patch
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-.PHONY: all typical test tools pytest signoff blocks overrange nodeset crossings layout picture model model-fit \
-	model-linearity model-calibration model-rate plots enc-sweep recovery
+.PHONY: all typical convergence test tools pytest signoff blocks overrange nodeset crossings layout picture model model-fit \
+	model-linearity model-calibration model-rate plots enc-sweep recovery settings-noise
 
 all: typical
 
@@ -17,12 +18,11 @@ tools:
 	  command -v $$tool >/dev/null 2>&1 || { echo "error: $$tool is not installed, see README.md"; exit 1; }; \
 	done
 
+# One signoff sim runs the benches side by side, one ngspice thread each, and extracts the core once.
 typical: tools layout
-	@for bench in $(TYPICAL); do \
-	  $(SIGNOFF) sim $(CONFIG) $$bench --corner tt || exit 1; \
-	done
+	@$(SIGNOFF) sim $(CONFIG) $(TYPICAL) --corner tt --out $(TYPICAL_RUNS)
 	@echo
-	@$(PYTHON) -m measure.results $(foreach bench,$(TYPICAL),build/signoff/channel.sim.$(bench)/spec/table.md)
+	@$(PYTHON) -m measure.results $(TYPICAL_RUNS)/spec/table.md
 
 pytest: tools
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check --no-cache-dir -r requirements.txt
@@ -61,13 +61,18 @@ overrange: tools
 	cd tb/blocks && ngspice -b overrange.sp | grep "^range [01] "
 
 # first guesses for the operating point, after a circuit change
-nodeset: tools
+nodeset: tools layout
 	$(PYTHON) -m measure.nodeset
+
+# every run of the typical runs, or of RUNS, must find its operating point by Newton iteration alone
+RUNS ?= $(TYPICAL_RUNS)
+convergence:
+	$(PYTHON) -m measure.convergence $(RUNS)
 
 # every channel bench at the crossings of the corners, outside sign-off
 CROSSINGS := cold_fast_passives,hot_low_supply,hot_low_supply_slow_passives,slow_mos_fast_passives,fast_mos_slow_passives
 crossings: tools
-	$(SIGNOFF) sim tb/crossings.toml transfer ratio noise stability power startup offset --corner $(CROSSINGS) --out build/crossings
+	$(SIGNOFF) sim tb/crossings.toml transfer ratio noise stability power startup offset baseline settings --corner $(CROSSINGS) --out build/crossings
 	$(PYTHON) -m measure.crossings build/crossings/spec > doc/crossings.md
 
 # the Verilog-A model; the model bench builds its own copy in each run folder
@@ -100,6 +105,10 @@ enc-sweep: tools layout
 recovery: tools layout
 	$(SIGNOFF) sim tb/records.toml recovery --corner tt,slow,fast --out build/records/recovery
 	$(PYTHON) -m measure.records recovery build/records/recovery --page doc/recovery.md
+
+# ENC at the 0.5, 1.5 and 2 us settings, extracted core, outside CI
+settings-noise: tools layout
+	$(SIGNOFF) sim $(CONFIG) settings_noise --corner tt,slow,fast --out build/settings_noise
 
 # the datasheet's curves, from the last channel sign-off run and the ENC sweep
 plots: picture

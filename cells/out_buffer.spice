@@ -36,7 +36,7 @@ Xdiode cmfb cmfb vdd vdd sg13_hv_pmos w=10u l=2u
 Xdummy mirror mirror vdd vdd sg13_hv_pmos w=10u l=2u ; keeps the pair's drains equal
 .ends buffer_cmfb
 
-.subckt out_buffer s vref outp outn vdd vss ibp
+.subckt out_buffer s vref outp outn pk0 pk1 vdd vss ibp
 * bias
 Xbias_p ibp ibp vdd vdd sg13_hv_pmos w=10u l=2u ; 20 uA reference diode
 Xcopy bn ibp vdd vdd sg13_hv_pmos w=10u l=2u
@@ -49,10 +49,25 @@ Xfeedback_p1 outn feedback_p vss rppd w=2u l=192.9u
 Xfeedback_p2 feedback_p summing_p vss rppd w=2u l=192.9u
 Xfeedback_n1 outp feedback_n vss rppd w=2u l=192.9u
 Xfeedback_n2 feedback_n summing_n vss rppd w=2u l=192.9u
-Xshunt_p1 outn summing_p cap_cmim w=25.77u l=25.77u ; 2 pF sets the 1.6 MHz pole
-Xshunt_p2 outn summing_p cap_cmim w=25.77u l=25.77u
-Xshunt_n1 outp summing_n cap_cmim w=25.77u l=25.77u
-Xshunt_n2 outp summing_n cap_cmim w=25.77u l=25.77u
+Xshunt_p1 outn shunt_p cap_cmim w=25.77u l=25.77u ; 2 pF sets the 1.6 MHz pole
+Xshunt_p2 outn shunt_p cap_cmim w=25.77u l=25.77u
+Xshunt_n1 outp shunt_n cap_cmim w=25.77u l=25.77u
+Xshunt_n2 outp shunt_n cap_cmim w=25.77u l=25.77u
+
+* shunt capacitors out at 0.5 us, where the 1.6 MHz pole would take 10% of the peak
+Xshunt_p_pk0 shunt_p pk0 summing_p vss sg13_hv_nmos w=20u l=0.45u ng=2
+Xshunt_p_pk1 shunt_p pk1 summing_p vss sg13_hv_nmos w=20u l=0.45u ng=2
+Xshunt_n_pk0 shunt_n pk0 summing_n vss sg13_hv_nmos w=20u l=0.45u ng=2
+Xshunt_n_pk1 shunt_n pk1 summing_n vss sg13_hv_nmos w=20u l=0.45u ng=2
+* at 0.5 us each shunt capacitor is shorted, so that it does not float
+Xpk0_n pk0_b pk0 vss vss sg13_hv_nmos w=1u l=0.5u
+Xpk0_p pk0_b pk0 vdd vdd sg13_hv_pmos w=2u l=0.5u
+Xpk1_n pk1_b pk1 vss vss sg13_hv_nmos w=1u l=0.5u
+Xpk1_p pk1_b pk1 vdd vdd sg13_hv_pmos w=2u l=0.5u
+Xhold_p0 shunt_p pk0_b hold_p vss sg13_hv_nmos w=1u l=0.5u
+Xhold_p1 hold_p pk1_b outn vss sg13_hv_nmos w=1u l=0.5u
+Xhold_n0 shunt_n pk0_b hold_n vss sg13_hv_nmos w=1u l=0.5u
+Xhold_n1 hold_n pk1_b outp vss sg13_hv_nmos w=1u l=0.5u
 
 Xamp summing_p summing_n outp outn cmfb bn vdd vss buffer_amp
 Xcmfb outp outn vref cmfb bn vdd vss buffer_cmfb

@@ -13,6 +13,8 @@ CROSSINGS = ("cold_fast_passives", "hot_low_supply", "hot_low_supply_slow_passiv
 # figures printed by the benches that no row judges
 EXTRA = (("transfer", "run.log", "tau_f_over_tpeak_low", "at least 110"),
          ("transfer", "run.log", "tau_f_over_tpeak_high", "at least 110"),
+         *(("transfer", "run.log", f"tau_f_over_tpeak_{setting}_{range_name}", "none")
+           for setting in ("050", "150", "200") for range_name in ("low", "high")),
          ("stability", "command.log", "pm_csa_open_low_deg", "none"),
          ("stability", "command.log", "pm_csa_open_high_deg", "none"))
 
@@ -80,8 +82,9 @@ HEADER = """# Crossings of the corners
 The sign-off corners move process, passives, supply and temperature together. These runs cross them, as the
 specification's ranges allow: slow transistors cold at low supply with fast passives, fast transistors hot at low
 supply with fast and with slow passives, and each kind of transistor with the other kind of passives at 3.3 V and
-27 C. Rows bound at the typical corner alone and the stretch row are left out, and the last four lines are
-figures that no row judges.
+27 C. Rows bound at the typical corner alone and the stretch row are left out. The locked rows come first, then
+the project's own rows (baseline and the other peaking settings), and the last lines are figures that no row
+judges.
 
 | Crossing | Transistors | Passives | Supply (V) | Temperature (C) |
 |---|---|---|---|---|
@@ -123,7 +126,8 @@ def table(spec, rows, corners):
 def main():
     spec = Path(sys.argv[1])
     limits = tomllib.loads((ROOT / "signoff/channel.limits.toml").read_text())
-    rows = [row for row in limits["spec"] if not row["name"].startswith("model")]
+    own = tomllib.loads((ROOT / "signoff/channel.toml").read_text())
+    rows = [row for row in limits["spec"] + own.get("spec", []) if not row["name"].startswith("model")]
     print(table(spec, rows, CROSSINGS), end="")
 
 

@@ -43,7 +43,9 @@ def phase_margin(frequency, gain):
         share = magnitude_db[index] / (magnitude_db[index] - magnitude_db[index + 1])
         log_frequency = np.log10(frequency[index]) + share * np.log10(frequency[index + 1] / frequency[index])
         crossing_phase = phase[index] + share * (phase[index + 1] - phase[index])
-        margin = 180 + crossing_phase
+        # A pole-zero feature below the crossover can carry the unwrapped phase a whole turn away, so the
+        # margin is taken as the angle from -180 degrees at the crossing itself.
+        margin = (180 + crossing_phase + 180) % 360 - 180
         if worst is None or margin < worst[0]:
             worst = (margin, 10 ** log_frequency)
     return worst

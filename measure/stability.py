@@ -32,6 +32,7 @@ class Loop:
     range_high: int = 0
     open_input: bool = False
     mode: str = "single"
+    setting: str = "100"
 
 
 CSA = Probe("csa", "csa", "xamp", ("out",), "xdut.xcsa")
@@ -39,6 +40,10 @@ SHAPER1 = Probe("shaper1", "shaper", "xamp1", ("stage1",), "xdut.xshaper")
 SHAPER2 = Probe("shaper2", "shaper", "xamp2", ("s",), "xdut.xshaper")
 BUFFER = Probe("buffer", "out_buffer", "xamp", ("outp", "outn"), "xdut.xbuffer")
 PROBES = (CSA, SHAPER1, SHAPER2, BUFFER)
+
+# peaking time in hundredths of a us, and its pk0 and pk1
+SETTINGS = {"050": (0, 0), "100": (1, 0), "150": (0, 1), "200": (1, 1)}
+NOMINAL = "100"
 
 LOOPS = (
     Loop("pm_csa_low_deg", CSA, range_high=0),
@@ -49,6 +54,12 @@ LOOPS = (
     Loop("pm_shaper2_deg", SHAPER2),
     Loop("pm_buffer_dm_deg", BUFFER, mode="dm"),
     Loop("pm_buffer_cm_deg", BUFFER, mode="cm"),
+    Loop("pm_shaper1_050_deg", SHAPER1, setting="050"),
+    Loop("pm_shaper2_050_deg", SHAPER2, setting="050"),
+    Loop("pm_shaper1_200_deg", SHAPER1, setting="200"),
+    Loop("pm_shaper2_200_deg", SHAPER2, setting="200"),
+    Loop("pm_buffer_dm_050_deg", BUFFER, mode="dm", setting="050"),
+    Loop("pm_buffer_cm_050_deg", BUFFER, mode="cm", setting="050"),
 )
 
 
@@ -56,11 +67,31 @@ def source(probe, kind, net):
     return f"{kind}.{probe.path}.{kind}probe_{probe.tag}_{net}"
 
 
+def code_commands(setting):
+    """Control lines that set pk0 and pk1 for a peaking setting.
+
+    The fixture drives the code pins from PWL sources, and a transient reads such a source from its PWL and
+    not from dc, so the whole PWL is replaced.
+    """
+    if setting not in SETTINGS:
+        raise MeasureError(f"no peaking setting {setting}; the settings are {', '.join(SETTINGS)}")
+    lines = []
+    for pin, high in zip(("vpk0", "vpk1"), SETTINGS[setting]):
+        lines += [f"let level = {high} * $supply", f"alter @{pin}[pwl] = [ 0 $&level 10u $&level ]"]
+    return lines
+
+
 def loop_commands(loop):
-    """Control lines for one loop: the two injections and a data file."""
+    """Control lines for one loop: the two injections and a data file.
+
+    A loop at a setting other than 1 us sets the code first and puts 1 us back after its sweeps, so the
+    other loops, and test decks without code pins, need no code lines.
+    """
     probe = loop.probe
     phases = {"single": [0], "dm": [0, 180], "cm": [0, 0]}[loop.mode]
-    lines = [
+    moved = loop.setting != NOMINAL
+    lines = code_commands(loop.setting) if moved else []
+    lines += [
         f"let level = {loop.range_high} * $supply",
         "alter vrange dc = $&level",
         f"alter cdet {'1e-18' if loop.open_input else '150p'}",
@@ -77,6 +108,8 @@ def loop_commands(loop):
     vectors = [f"ac1.v({probe.path}.{net}_amp)" for net in probe.nets]
     vectors += [f"ac2.i({source(probe, 'v', net)})" for net in probe.nets]
     lines += [f"wrdata {loop.figure}.txt {' '.join(vectors)}", "destroy all"]
+    if moved:
+        lines += code_commands(NOMINAL)
     return lines
 
 

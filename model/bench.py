@@ -3,6 +3,7 @@
 Run by signoff as a command bench with $SIGNOFF_HEADER and $SIGNOFF_NETLIST (the extracted core among the cells).
 """
 import subprocess
+import time
 from pathlib import Path
 
 import numpy as np
@@ -19,6 +20,10 @@ TP_STEP = 50e-3
 DETECTOR = 150e-12
 DETECTOR_LARGE = 300e-12
 RANGES = {0: "low", 1: "high"}
+LOCKED = "100"
+# the transistor channel's pulses, in two decks of about equal length
+CHANNEL_GROUPS = (("050", "100"), ("150", "200"))
+POLL = 0.5
 
 
 def compile_model(folder):
@@ -27,6 +32,47 @@ def compile_model(folder):
     if result.returncode != 0 or not target.is_file():
         raise MeasureError(f"OpenVAF failed on model/channel.va: {(result.stdout + result.stderr).strip()[-400:]}")
     return target
+
+
+def pulse_file(folder, prefix, setting, code):
+    """The 1 us pulses keep the names that measure/plots.py reads."""
+    if setting == LOCKED:
+        return Path(folder) / f"{prefix}_{code}.txt"
+    return Path(folder) / f"{prefix}_{setting}_{code}.txt"
+
+
+def with_settings(body, settings):
+    """A deck's lines with its one 'foreach setting' loop cut to the given settings."""
+    loops = [index for index, line in enumerate(body) if line.split()[:2] == ["foreach", "setting"]]
+    if len(loops) != 1:
+        raise MeasureError(f"the deck needs exactly one 'foreach setting' line, it has {len(loops)}")
+    body = list(body)
+    body[loops[0]] = "foreach setting " + " ".join(settings)
+    return body
+
+
+def run_side_by_side(folder, header, cells, decks):
+    """Each deck (name: body lines) in its own ngspice at once. The first deck to fail ends the wait, and the
+    others are stopped rather than left running."""
+    running = []
+    for name, body in decks.items():
+        deck = Path(folder) / f"{name}_run.sp"
+        write_deck(deck, f"{name}, written by model/bench.py", header, cells, body)
+        running.append(start(deck, folder))
+    try:
+        waiting = list(running)
+        while waiting:
+            done = [run for run in waiting if run[0].poll() is not None]
+            for run in done:
+                waiting.remove(run)
+                finish(run)
+            if waiting and not done:
+                time.sleep(POLL)
+    finally:
+        for process, _ in running:
+            if process.poll() is None:
+                process.kill()
+                process.wait()
 
 
 def block_parameters(folder):
@@ -46,11 +92,19 @@ def block_parameters(folder):
     tp_time, (tp_out,) = read_wrdata(folder / "csa_step_tp.txt", 1)
     parameters["c_inject"] = extract.injection(tp_time, np.interp(tp_time, time, detector_out), tp_out, START, CHARGE, TP_STEP)
 
-    frequency, (out, stage1, s) = read_wrdata(folder / "shaper_ac.txt", 3, complex_values=True)
-    shaper, shaper_rms = extract.shaper(frequency, out, stage1, s)
+    transfers = {}
+    for setting in extract.SETTINGS:
+        for code, name in RANGES.items():
+            frequency, transfers[setting, name] = read_wrdata(folder / f"shaper_ac_{setting}_{code}.txt", 3, complex_values=True)
+    tau_f = {name: parameters[f"rf_{name}"] * parameters[f"cf_{name}"] for name in RANGES.values()}
+    shaper, shaper_rms = extract.shaper(frequency, transfers, tau_f)
     parameters.update(shaper)
-    frequency, (s, vref, outp, outn) = read_wrdata(folder / "buffer_ac.txt", 4, complex_values=True)
-    buffer, buffer_rms = extract.output_buffer(frequency, s, vref, outp, outn)
+
+    frequency, shunt_in = read_wrdata(folder / "buffer_ac_in.txt", 4, complex_values=True)
+    frequency_out, shunt_out = read_wrdata(folder / "buffer_ac_out.txt", 4, complex_values=True)
+    if not np.array_equal(frequency, frequency_out):
+        raise MeasureError("the buffer's two AC sweeps have different frequencies")
+    buffer, buffer_rms = extract.output_buffer(frequency, shunt_in, shunt_out)
     parameters.update(buffer)
     parameters["out_cm"] = read_common_mode(folder / "buffer_op.txt")
     fits = {"cr": shaper_rms["cr"], "lp": shaper_rms["lp"], "buffer": buffer_rms}
@@ -70,13 +124,14 @@ def read_common_mode(path):
 
 
 def pulses(folder, prefix):
-    """Peak and peaking time of the 50 fC pulse in each range."""
+    """Peak and peaking time of the 50 fC pulse at each setting and range."""
     found = {}
-    for code in RANGES:
-        time, (outp, outn) = read_wrdata(folder / f"{prefix}_{code}.txt", 2)
-        found[code] = extract.pulse_peak(time, outp - outn, START)
-        if found[code][0] <= 0:
-            raise MeasureError(f"{prefix} in range {code} has a negative peak, so the sign is wrong")
+    for setting in extract.SETTINGS:
+        for code in RANGES:
+            time, (outp, outn) = read_wrdata(pulse_file(folder, prefix, setting, code), 2)
+            found[setting, code] = extract.pulse_peak(time, outp - outn, START)
+            if found[setting, code][0] <= 0:
+                raise MeasureError(f"{prefix} at {setting} in range {code} has a negative peak, so the sign is wrong")
     return found
 
 
@@ -87,29 +142,33 @@ def main():
     compile_model(folder)
 
     # block runs and the transistor channel, side by side, one thread each
-    running = []
-    for name in ("csa_step", "channel_pulse", "shaper_ac", "buffer_ac"):
-        deck = folder / f"{name}_run.sp"
-        write_deck(deck, f"{name}, written by model/bench.py", header, cells, bench_body(DECKS / f"{name}.sp"))
-        running.append(start(deck, folder))
-    for process in running:
-        finish(process)
+    decks = {"csa_step": bench_body(DECKS / "csa_step.sp"), "shaper_ac": bench_body(DECKS / "shaper_ac.sp"),
+             "buffer_ac": bench_body(DECKS / "buffer_ac.sp")}
+    channel = bench_body(DECKS / "channel_pulse.sp")
+    for group in CHANNEL_GROUPS:
+        decks["channel_pulse_" + "_".join(group)] = with_settings(channel, group)
+    run_side_by_side(folder, header, cells, decks)
 
     parameters, steps, fits = block_parameters(folder)
     (folder / "model_parameters.txt").write_text("name value\n" + "".join(f"{key} {float(value)!r}\n" for key, value in parameters.items()))
-    cards = [extract.model_card(f"channel_{name}", parameters, code) for code, name in RANGES.items()]
+    cards = [extract.model_card(f"channel_{setting}_{code}", parameters, code, setting)
+             for setting in extract.SETTINGS for code in RANGES]
     deck = folder / "model_pulse_run.sp"
     write_deck(deck, "model_pulse, written by model/bench.py", header, "\n".join(cards), bench_body(DECKS / "model_pulse.sp"))
     finish(start(deck, folder))
 
     transistors = pulses(folder, "channel_pulse")
     model = pulses(folder, "model_pulse")
-    for code, name in RANGES.items():
-        print_figure(f"error_{name}_pct", 100 * abs(model[code][0] / transistors[code][0] - 1))
-        print_figure(f"model_peak_{name}_v", model[code][0])
-        print_figure(f"model_tpeak_{name}_us", model[code][1] * 1e6)
-        print_figure(f"channel_peak_{name}_v", transistors[code][0])
-        print_figure(f"channel_tpeak_{name}_us", transistors[code][1] * 1e6)
+    for setting in extract.SETTINGS:
+        for code, name in RANGES.items():
+            label = name if setting == LOCKED else f"{setting}_{name}"
+            model_peak, model_time = model[setting, code]
+            channel_peak, channel_time = transistors[setting, code]
+            print_figure(f"error_{label}_pct", 100 * abs(model_peak / channel_peak - 1))
+            print_figure(f"model_peak_{label}_v", model_peak)
+            print_figure(f"model_tpeak_{label}_us", model_time * 1e6)
+            print_figure(f"channel_peak_{label}_v", channel_peak)
+            print_figure(f"channel_tpeak_{label}_us", channel_time * 1e6)
     for key, value in parameters.items():
         print_figure(f"param_{key}", value)
     print_figure("rise_high_fitted_ns", steps["high_150p"].tau_rise * 1e9)

@@ -2,7 +2,7 @@
 from dataclasses import dataclass
 
 import numpy as np
-from scipy.optimize import least_squares, minimize_scalar
+from scipy.optimize import least_squares
 
 from measure.common import MeasureError
 
@@ -24,23 +24,36 @@ def pulse_response(time, tau):
     return response
 
 
+def settling_response(time, tau_rise, tau_settle, settle):
+    """Response to the current pulse of a pole tau_rise and then a doublet (1 + s (1 - settle) tau_settle) /
+    (1 + s tau_settle), which brings the share settle of the step in with tau_settle."""
+    if abs(tau_settle - tau_rise) < 1e-3 * tau_rise:
+        tau_settle = 1.001 * tau_rise
+    fast = pulse_response(time, tau_rise)
+    both = (tau_rise * fast - tau_settle * pulse_response(time, tau_settle)) / (tau_rise - tau_settle)
+    return (1 - settle) * fast + settle * both
+
+
 @dataclass(frozen=True)
 class Step:
     gain: float
     tau_rise: float
+    tau_settle: float
+    settle: float
 
 
 def step_response(time, out, start, charge):
-    """Charge gain and rise of the charge amplifier's output after a current pulse from start.
+    """Charge gain, rise and settling of the charge amplifier's output after a current pulse from start.
 
-    The gain is the plateau 1.5 to 3 us after the pulse, where the shaper peaks; the rise is the one-pole
-    time constant that best fits the first 400 ns against that plateau.
+    The gain is the plateau 1.5 to 3 us after the pulse, where the shaper peaks. The first microsecond is fitted
+    against that plateau with a fast pole and a slower share, because the loaded core brings the last part of
+    its step (about 40% in the low range) in with about 60 ns, which one pole misplaces by 2% of the peak at 0.5 us.
     """
     time = np.asarray(time, dtype=float)
     out = np.asarray(out, dtype=float)
     before = (time > start - 0.4e-6) & (time < start)
     plateau = (time > start + 1.5e-6) & (time < start + 3e-6)
-    edge = (time >= start) & (time < start + 0.4e-6)
+    edge = (time >= start) & (time < start + 1e-6)
     if before.sum() < 3 or plateau.sum() < 3 or edge.sum() < 10:
         raise MeasureError("the step needs 0.4 us before the pulse and 3 us after it")
     signal = out - out[before].mean()
@@ -48,12 +61,23 @@ def step_response(time, out, start, charge):
     if amplitude <= 0:
         raise MeasureError("the charge amplifier's output did not rise after the pulse")
 
-    def misfit(log_tau):
-        model = amplitude * pulse_response(time[edge] - start, 10 ** log_tau)
-        return np.sum((model - signal[edge]) ** 2)
+    # on an even grid, so that the simulator's fine steps at the pulse edges do not outweigh the settling
+    grid = np.arange(0, 1e-6, 2e-9)
+    even = np.interp(start + grid, time, signal)
 
-    best = minimize_scalar(misfit, bounds=(-10, -6), method="bounded", options={"xatol": 1e-4})
-    return Step(amplitude / charge, 10 ** best.x)
+    def misfit(values):
+        return amplitude * settling_response(grid, np.exp(values[0]), np.exp(values[1]), values[2]) - even
+
+    best = None
+    for guess in ([np.log(5e-9), np.log(50e-9), 0.1], [np.log(10e-9), np.log(60e-9), 0.5], [np.log(30e-9), np.log(200e-9), 0.1]):
+        result = least_squares(misfit, guess, bounds=([np.log(1e-10), np.log(1e-10), 0], [np.log(1e-6), np.log(1e-5), 1]))
+        if best is None or result.cost < best.cost:
+            best = result
+    tau_rise, tau_settle, settle = np.exp(best.x[0]), np.exp(best.x[1]), best.x[2]
+    if tau_settle < tau_rise:
+        # the two poles are named by speed, and the slow one carries the settling share
+        tau_rise, tau_settle, settle = tau_settle, tau_rise, 1 - settle
+    return Step(amplitude / charge, tau_rise, tau_settle, settle)
 
 
 def decay_time(time, out, start):
@@ -77,11 +101,12 @@ def decay_time(time, out, start):
 
 
 def charge_amplifier(low, low_large, high, decay_low, decay_high, detector, detector_large):
-    """The amplifier's open-loop gain and unity-gain frequency, and Cf and Rf of each range.
+    """The amplifier's open-loop gain and unity-gain frequency, Cf and Rf of each range, and each range's settling.
 
     With one pole, 1/gain = cf + (cf + cdet) / a0 and the rise is (cf + cdet) gain / omega_unity. Two detector
     capacitances in the low range give a0. The amplifier's own input capacitance adds c_in / a0 to cf, under
-    0.1% of it, so cf carries it and the model has no separate input capacitance.
+    0.1% of it, so cf carries it and the model has no separate input capacitance. The high range's fast rise
+    follows from the same amplifier and is not fitted on its own.
     """
     if detector_large <= detector:
         raise MeasureError("the second step needs the larger detector capacitance")
@@ -99,6 +124,10 @@ def charge_amplifier(low, low_large, high, decay_low, decay_high, detector, dete
         "rf_low": decay_low * low.gain * (1 + 1 / a0),
         "cf_high": cf_high,
         "rf_high": decay_high * high.gain * (1 + 1 / a0),
+        "settle_low": low.settle,
+        "tau_settle_low": low.tau_settle,
+        "settle_high": high.settle,
+        "tau_settle_high": high.tau_settle,
     }
 
 
@@ -116,12 +145,27 @@ def injection(time, detector_out, tp_out, start, charge, tp_step):
     return charge * tp_rise / detector_rise / tp_step
 
 
+SETTINGS = ("050", "100", "150", "200")
+RANGE_NAMES = ("low", "high")
+# RC products of the peaking code, the starting point of every fit
+NOMINAL_TAU = {"050": 0.13e-6, "100": 0.39e-6, "150": 0.65e-6, "200": 0.91e-6}
+STAGE1_BAND = (30e3, 5e6)
+
+
 def second_order(s, tau, q):
     return 1 / (1 + s * tau / q + (s * tau) ** 2)
 
 
-def cr_stage(s, gain, tau, tau_amp, q_amp):
-    return -gain * s * tau / (1 + s * tau) * second_order(s, tau_amp, q_amp)
+def ra_lag(s, tau_ra):
+    """Ra's own lag: a Pade fit of a uniform RC line, with tau_ra a sixth of its R times its body capacitance."""
+    return 1 + s * tau_ra + 0.3 * (s * tau_ra) ** 2
+
+
+def cr_stage(s, gain, tau, tau_ra, tau_amp, q_amp, tau_f):
+    """Stage 1 from the charge amplifier's output: the network k (cf s + 1/rf) into Ca' parallel with a lagging
+    Ra, then the amplifier's closed loop. gain is k cf / Ca', tau is Ra Ca' and tau_f is rf cf."""
+    lag = ra_lag(s, tau_ra)
+    return -gain * (s * tau + tau / tau_f) * lag / (1 + s * tau * lag) * second_order(s, tau_amp, q_amp)
 
 
 def lowpass_stage(s, gain, tau, q, tau_amp):
@@ -132,43 +176,106 @@ def buffer_stage(s, gain, tau, q):
     return gain * second_order(s, tau, q)
 
 
-def fit_stage(frequency, measured, stage, guess, name):
-    """Least-squares fit of a stage's transfer in log magnitude and phase over the shaping band.
+def fit_transfers(frequency, curves, guess, name, band=FIT_BAND):
+    """Least-squares fit of several transfers that share parameters, in log magnitude and phase over a band.
 
-    The band ends at 5 MHz, where the pulse's spectrum has fallen below 1% of its peak. Every parameter stays
-    positive; a fit worse than 2% rms means the form is wrong (a swapped sign, say).
+    curves maps a label to the measured transfer and a function of s and the parameters (a dict) that models
+    it. The band ends at 5 MHz, where the pulse's spectrum has fallen below 1% of its peak. Every parameter
+    stays positive. A curve worse than 2% rms means the form is wrong (a swapped sign, say), so the worst curve
+    is the one judged. Returns the parameters and the rms of each curve.
     """
     frequency = np.asarray(frequency, dtype=float)
-    measured = np.asarray(measured, dtype=complex)
-    band = (frequency >= FIT_BAND[0]) & (frequency <= FIT_BAND[1])
-    if band.sum() < 10:
-        raise MeasureError(f"the {name} sweep has fewer than 10 points between 3 kHz and 5 MHz")
-    if np.any(measured[band] == 0):
-        raise MeasureError(f"the {name} transfer is zero in the band")
-    s = 2j * np.pi * frequency[band]
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    if inside.sum() < 10:
+        raise MeasureError(f"the {name} sweep has fewer than 10 points between {band[0]:g} and {band[1]:g} Hz")
+    s = 2j * np.pi * frequency[inside]
+    names = list(guess)
+    measured = {}
+    for label, (transfer, _) in curves.items():
+        transfer = np.asarray(transfer, dtype=complex)
+        if transfer.shape != frequency.shape:
+            raise MeasureError(f"the {name} transfer {label} has {transfer.size} points, the sweep {frequency.size}")
+        if np.any(transfer[inside] == 0):
+            raise MeasureError(f"the {name} transfer {label} is zero in the band")
+        measured[label] = transfer[inside]
+
+    def errors(logs):
+        values = dict(zip(names, np.exp(logs)))
+        return {label: np.log(model(s, values) / measured[label]) for label, (_, model) in curves.items()}
 
     def residual(logs):
-        error = np.log(stage(s, *np.exp(logs)) / measured[band])
-        return np.concatenate([error.real, error.imag])
+        # a trial step can overflow a stage's polynomial; a large residual turns the fit back
+        with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+            values = np.concatenate([np.concatenate([error.real, error.imag]) for error in errors(logs).values()])
+        return np.where(np.isfinite(values), values, 1e3)
 
-    result = least_squares(residual, np.log(guess), method="lm", xtol=1e-12, ftol=1e-12)
-    rms = np.sqrt(np.mean(result.fun ** 2))
-    if not result.success or rms > FIT_LIMIT:
-        raise MeasureError(f"the {name} fit misses its transfer by {100 * rms:.2g}% rms")
-    return list(np.exp(result.x)), rms
-
-
-def shaper(frequency, out, stage1, s):
-    """CR stage and two-pole stage, each fitted to its own transfer."""
-    cr, rms_cr = fit_stage(frequency, stage1 / out, cr_stage, [14, 0.39e-6, 20e-9, 0.5], "CR stage")
-    lowpass, rms_lp = fit_stage(frequency, s / stage1, lowpass_stage, [2.7, 0.39e-6, 0.5, 5e-9], "two-pole stage")
-    names = ("gain_cr", "tau_cr", "tau_cr_amp", "q_cr_amp", "gain_lp", "tau_lp", "q_lp", "tau_lp_amp")
-    return dict(zip(names, cr + lowpass)), {"cr": rms_cr, "lp": rms_lp}
+    result = least_squares(residual, np.log([guess[key] for key in names]), method="lm", xtol=1e-12, ftol=1e-12)
+    found = dict(zip(names, np.exp(result.x)))
+    with np.errstate(over="ignore", invalid="ignore", divide="ignore"):
+        rms = {label: float(np.sqrt(np.mean(error.real ** 2 + error.imag ** 2) / 2)) for label, error in errors(result.x).items()}
+    worst = max(rms, key=rms.get)
+    if not result.success or not np.isfinite(rms[worst]) or rms[worst] > FIT_LIMIT:
+        raise MeasureError(f"the {name} fit misses its transfer {worst} by {100 * rms[worst]:.2g}% rms")
+    return found, rms
 
 
-def output_buffer(frequency, s, vref, outp, outn):
-    (gain, tau, q), rms = fit_stage(frequency, (outp - outn) / (s - vref), buffer_stage, [2, 50e-9, 0.5], "buffer")
-    return {"gain_buffer": gain, "tau_buffer": tau, "q_buffer": q}, rms
+def fit_stage(frequency, measured, stage, guess, name):
+    """One transfer with its own parameters, in the order of the stage's arguments after s."""
+    keys = [f"p{index}" for index in range(len(guess))]
+    found, rms = fit_transfers(frequency, {name: (measured, lambda s, values: stage(s, *(values[key] for key in keys)))},
+                               dict(zip(keys, guess)), name)
+    return [found[key] for key in keys], rms[name]
+
+
+def shaper(frequency, transfers, tau_f):
+    """Both stages at every range and peaking setting, from transfers[setting, range] = (out, stage1, s).
+
+    Stage 1's gain k cf / Ca' belongs to the range and its time constants to the setting. tau_f is the core's
+    own rf cf in each range, which puts the network's zero on the feedback's pole as in the model. The stage-1
+    fit starts at 30 kHz, because below that the rhigh lines in the network are no longer plain capacitors and
+    a lumped zero misreads them; the model's network and core share that zero, so their product stays exact.
+    Stage 2 does not see the range, and its gain is set by R2 / R1 alone, so only its poles follow the setting.
+    """
+    missing = [f"{setting} {name}" for setting in SETTINGS for name in RANGE_NAMES if (setting, name) not in transfers]
+    if missing:
+        raise MeasureError(f"the shaper's AC lacks {', '.join(missing)}")
+
+    def stage1(name, setting):
+        return lambda s, p: cr_stage(s, p[f"gain_cr_{name}"], p[f"tau_cr_{setting}"], p[f"tau_ra_{setting}"],
+                                     p[f"tau_cr_amp_{setting}"], p[f"q_cr_amp_{setting}"], tau_f[name])
+
+    def stage2(setting):
+        return lambda s, p: lowpass_stage(s, p["gain_lp"], p[f"tau_lp_{setting}"], p[f"q_lp_{setting}"], p[f"tau_lp_amp_{setting}"])
+
+    curves1, curves2 = {}, {}
+    for (setting, name), (out, first, second) in transfers.items():
+        curves1[f"{setting} {name}"] = (np.asarray(first) / np.asarray(out), stage1(name, setting))
+        curves2[f"{setting} {name}"] = (np.asarray(second) / np.asarray(first), stage2(setting))
+
+    guess1 = {f"gain_cr_{name}": 15.0 for name in RANGE_NAMES}
+    guess2 = {"gain_lp": 2.0}
+    for setting, tau in NOMINAL_TAU.items():
+        guess1.update({f"tau_cr_{setting}": tau, f"tau_ra_{setting}": 0.3 * tau, f"tau_cr_amp_{setting}": 15e-9,
+                       f"q_cr_amp_{setting}": 0.4})
+        guess2.update({f"tau_lp_{setting}": tau, f"q_lp_{setting}": 0.5, f"tau_lp_amp_{setting}": 3e-9})
+    first, rms1 = fit_transfers(frequency, curves1, guess1, "CR stage", STAGE1_BAND)
+    second, rms2 = fit_transfers(frequency, curves2, guess2, "two-pole stage")
+    return {**first, **second}, {"cr": max(rms1.values()), "lp": max(rms2.values())}
+
+
+def output_buffer(frequency, shunt_in, shunt_out):
+    """The buffer with its shunt capacitors in (1 us and up) and out (0.5 us), each from (s, vref, outp, outn).
+
+    The gain is set by resistors alone, so both states share it.
+    """
+    curves = {}
+    for label, suffix, (s, vref, outp, outn) in (("shunt in", "", shunt_in), ("shunt out", "_050", shunt_out)):
+        transfer = (np.asarray(outp) - np.asarray(outn)) / (np.asarray(s) - np.asarray(vref))
+        curves[label] = (transfer, lambda s, p, suffix=suffix: buffer_stage(s, p["gain_buffer"], p[f"tau_buffer{suffix}"],
+                                                                            p[f"q_buffer{suffix}"]))
+    guess = {"gain_buffer": 2.0, "tau_buffer": 50e-9, "q_buffer": 0.5, "tau_buffer_050": 30e-9, "q_buffer_050": 0.5}
+    found, rms = fit_transfers(frequency, curves, guess, "buffer")
+    return found, max(rms.values())
 
 
 def pulse_peak(time, diff, start):
@@ -188,6 +295,15 @@ def pulse_peak(time, diff, start):
     return signal[index], time[after][index] - start - PULSE_MIDDLE
 
 
-def model_card(name, parameters, range_high):
+def setting_code(setting):
+    """pk0 and pk1 of a peaking setting, 0.5 us x (1 + pk0 + 2 pk1)."""
+    if setting not in SETTINGS:
+        raise MeasureError(f"{setting} is not a peaking setting; expected one of {', '.join(SETTINGS)}")
+    code = SETTINGS.index(setting)
+    return code % 2, code // 2
+
+
+def model_card(name, parameters, range_high, setting="100"):
+    pk0, pk1 = setting_code(setting)
     values = " ".join(f"{key}={value:.8g}" for key, value in parameters.items())
-    return f".model {name} channel_model range_high={range_high} {values}"
+    return f".model {name} channel_model range_high={range_high} pk0={pk0} pk1={pk1} {values}"

@@ -22,8 +22,11 @@ CORNERS = ("tt", "slow", "fast")
 RANGES = {0: "low", 1: "high"}
 FULL_SCALE = {0: 100e-15, 1: 400e-15}
 RATES = (1e3, 3e3, 10e3, 30e3, 100e3, 300e3)
-PARAMETERS = ("a0", "f_unity", "cf_low", "rf_low", "cf_high", "rf_high", "c_inject", "gain_cr", "tau_cr", "tau_cr_amp",
-              "q_cr_amp", "gain_lp", "tau_lp", "q_lp", "tau_lp_amp", "gain_buffer", "tau_buffer", "q_buffer", "out_cm")
+PARAMETERS = ("a0", "f_unity", "cf_low", "rf_low", "cf_high", "rf_high", "settle_low", "tau_settle_low", "settle_high",
+              "tau_settle_high", "c_inject", "gain_cr_low", "gain_cr_high",
+              *(f"{name}_{setting}" for name in ("tau_cr", "tau_ra", "tau_cr_amp", "q_cr_amp") for setting in extract.SETTINGS),
+              "gain_lp", *(f"{name}_{setting}" for name in ("tau_lp", "q_lp", "tau_lp_amp") for setting in extract.SETTINGS),
+              "gain_buffer", "tau_buffer", "q_buffer", "tau_buffer_050", "q_buffer_050", "out_cm")
 
 
 def read_parameters(path):
@@ -49,7 +52,7 @@ def read_parameters(path):
 
 
 def cards(parameters, cal_on=0):
-    """One .model card for each range, named channel_low and channel_high."""
+    """One .model card for each range at 1 us, named channel_low and channel_high."""
     return "\n".join(extract.model_card(f"channel_{name}", parameters, code) + f" cal_on={cal_on}" for code, name in RANGES.items())
 
 

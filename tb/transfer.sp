@@ -81,7 +81,48 @@ foreach range 0 1
     echo "tau_f_high_us = $&tau_us"
     echo "tau_f_over_tpeak_high = $&tau_over_tpeak"
   end
+  set tau_f = "$&tau_us"
   destroy all
+
+  * peaking time at the other settings, from a short full-scale run each
+  * The code pins are PWL sources, which a transient reads from their PWL and not from dc.
+  foreach setting 050 150 200
+    if $setting = 050
+      let pk0_level = 0
+      let pk1_level = 0
+    end
+    if $setting = 150
+      let pk0_level = 0
+      let pk1_level = $supply
+    end
+    if $setting = 200
+      let pk0_level = $supply
+      let pk1_level = $supply
+    end
+    alter @vpk0[pwl] = [ 0 $&pk0_level 10u $&pk0_level ]
+    alter @vpk1[pwl] = [ 0 $&pk1_level 10u $&pk1_level ]
+    let nominal = 0.5u * (1 + pk0_level / $supply + 2 * pk1_level / $supply)
+    let stop = 1u + 2.5 * nominal
+    let step = nominal / 200
+    set stop = "$&stop"
+    set step = "$&step"
+
+    alter @idet[pulse] = [ 0 $&level 1u 1n 1n 9n 1 ]
+    tran $step $stop 0 $step
+    let diff = v(outp) - v(outn)
+    meas tran t_top MAX_AT diff from=1u to=$stop
+    let tau_over_tpeak = $tau_f / ((t_top - 1.0055u) * 1e6)
+    if $range = 0
+      echo "tau_f_over_tpeak_{$setting}_low = $&tau_over_tpeak"
+    else
+      echo "tau_f_over_tpeak_{$setting}_high = $&tau_over_tpeak"
+    end
+    destroy all
+  end
+
+  * back to 1 us for the next range
+  alter @vpk0[pwl] = [ 0 $supply 10u $supply ]
+  alter @vpk1[pwl] = [ 0 0 10u 0 ]
 end
 .endc
 .end

@@ -35,6 +35,18 @@ def test_single_pole_is_ninety():
     assert margin == pytest.approx(90, abs=0.2)
 
 
+@pytest.mark.parametrize("turn", [1, -1])
+def test_whole_turn_below_crossover_is_not_margin(turn):
+    # an all-pass pair at 16 kHz turns the phase by a whole turn but leaves the magnitude alone
+    s = 2j * np.pi * FREQUENCY
+    omega = 2 * np.pi * 16e3
+    all_pass = (s ** 2 - turn * omega / 10 * s + omega ** 2) / (s ** 2 + turn * omega / 10 * s + omega ** 2)
+    margin, crossover = phase_margin(FREQUENCY, two_pole(FREQUENCY, 1e3, 1e4, 6.3e7) * all_pass)
+    expected, expected_crossover = analytic_margin(1e3, 1e4, 6.3e7)
+    assert margin == pytest.approx(expected, abs=0.3)
+    assert crossover == pytest.approx(expected_crossover, rel=0.02)
+
+
 def synthetic(magnitudes, phases):
     return np.array(magnitudes) * np.exp(1j * np.radians(phases))
 

@@ -1,4 +1,7 @@
 """Figures of the model's long records on signals with known answers."""
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -12,6 +15,12 @@ def write_parameters(path, skip=None, value="1.5"):
     return path
 
 
+def test_parameters_are_those_that_the_model_declares():
+    text = (Path(__file__).resolve().parent.parent / "model/channel.va").read_text()
+    declared = re.findall(r"^\s*parameter real (\w+)", text, re.M)
+    assert sorted(declared) == sorted(records.PARAMETERS)
+
+
 def test_read_parameters_in_order(tmp_path):
     found = records.read_parameters(write_parameters(tmp_path / "fit.txt"))
     assert list(found) == list(records.PARAMETERS)
@@ -21,8 +30,8 @@ def test_read_parameters_in_order(tmp_path):
 def test_read_parameters_fails_on_missing_garbled_and_short(tmp_path):
     with pytest.raises(MeasureError, match="make model-fit"):
         records.read_parameters(tmp_path / "absent.txt")
-    with pytest.raises(MeasureError, match="lacks q_lp"):
-        records.read_parameters(write_parameters(tmp_path / "short.txt", skip="q_lp"))
+    with pytest.raises(MeasureError, match="lacks q_lp_150"):
+        records.read_parameters(write_parameters(tmp_path / "short.txt", skip="q_lp_150"))
     with pytest.raises(MeasureError, match="not a number"):
         records.read_parameters(write_parameters(tmp_path / "garbled.txt", value="1.5x"))
 

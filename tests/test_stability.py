@@ -10,7 +10,8 @@ from scipy.optimize import brentq
 from measure.common import MeasureError
 from measure.loopgain import phase_margin
 from measure.netlist import insert_probe
-from measure.stability import LOOPS, ROOT, Loop, Probe, build_deck, loop_commands, loop_gain, main, read_sweep
+from measure.stability import (LOOPS, NOMINAL, ROOT, Loop, Probe, build_deck, code_commands, loop_commands, loop_gain,
+                               main, read_sweep)
 
 CASES = Path(__file__).parent / "cases"
 SHAPER_AND_BUFFER = """.subckt shaper out s vref_q vdd vss ibp
@@ -33,17 +34,26 @@ def analytic_margin(gain):
     return 180 - np.degrees(np.arctan(omega / first) + np.arctan(omega / second))
 
 
-def run_loop(tmp_path, case, probe, loop):
+def run_loops(tmp_path, case, probe, loops):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not installed")
     lines = (CASES / case).read_text().splitlines()
     text = insert_probe("\n".join(lines[:-1]) + "\n", probe.subckt, probe.instance, probe.nets, probe.tag)
-    control = [".control", "set wr_singlescale", 'set supply = "3.3"', *loop_commands(loop), ".endc", ".end"]
+    control = [".control", "set wr_singlescale", 'set supply = "3.3"']
+    for loop in loops:
+        control += loop_commands(loop)
     deck = tmp_path / "loop.sp"
-    deck.write_text(text + "\n".join(control) + "\n")
+    deck.write_text(text + "\n".join([*control, ".endc", ".end"]) + "\n")
     subprocess.run(["ngspice", "-b", str(deck)], cwd=tmp_path, capture_output=True, timeout=120, check=True)
-    frequency, values = read_sweep(tmp_path / f"{loop.figure}.txt", 2 * len(probe.nets))
-    return phase_margin(frequency, loop_gain(loop.mode, values))
+    margins = []
+    for loop in loops:
+        frequency, values = read_sweep(tmp_path / f"{loop.figure}.txt", 2 * len(probe.nets))
+        margins.append(phase_margin(frequency, loop_gain(loop.mode, values)))
+    return margins
+
+
+def run_loop(tmp_path, case, probe, loop):
+    return run_loops(tmp_path, case, probe, [loop])[0]
 
 
 def test_single_loop(tmp_path):
@@ -57,6 +67,28 @@ def test_differential_loops(tmp_path, mode, weight):
     probe = Probe("t", "loop", "xamp", ("outp", "outn"), "xdut")
     margin, _ = run_loop(tmp_path, "differential_loop.sp", probe, Loop("pm_deg", probe, mode=mode))
     assert margin == pytest.approx(analytic_margin(weight * 1000 * 10 / 11 * 0.1), abs=0.5)
+
+
+def test_loops_follow_the_peaking_code(tmp_path):
+    # 1 us last, so a code left behind by the moved loops would show
+    probe = Probe("t", "loop", "xamp", ("out",), "xdut")
+    loops = [Loop("pm_200_deg", probe, setting="200"), Loop("pm_050_deg", probe, setting="050"), Loop("pm_deg", probe)]
+    margins = [margin for margin, _ in run_loops(tmp_path, "peaking_loop.sp", probe, loops)]
+    expected = [analytic_margin(weight * 1000 * 10 / 11 * 0.1) for weight in (2, 0.5, 1)]
+    assert margins == pytest.approx(expected, abs=0.5)
+
+
+def test_unknown_setting_fails():
+    with pytest.raises(MeasureError, match="no peaking setting 075"):
+        code_commands("075")
+
+
+def test_only_moved_loops_touch_the_code(tmp_path):
+    deck = build_deck(tmp_path / "header.spice", SHAPER_AND_BUFFER, ROOT / "tb/stability.sp").splitlines()
+    moved = [loop for loop in LOOPS if loop.setting != NOMINAL]
+    assert {loop.setting for loop in moved} == {"050", "200"}
+    assert sum(line.startswith("alter @vpk0[pwl]") for line in deck) == 2 * len(moved)
+    assert not any("vpk" in line for line in loop_commands(LOOPS[0]))
 
 
 def test_missing_sweep_fails(tmp_path):

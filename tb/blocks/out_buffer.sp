@@ -12,7 +12,9 @@ Vdd vdd 0 {supply}
 Vref vref 0 {reference}
 Vs s 0 dc {reference} ac 1 pulse({reference} {reference+0.5} 1u 0.4u 0.4u 3u 10u)
 Ibias ibp 0 20u
-Xbuffer s vref outp outn vdd 0 ibp out_buffer
+Vpk0 pk0 0 {supply}
+Vpk1 pk1 0 0
+Xbuffer s vref outp outn pk0 pk1 vdd 0 ibp out_buffer
 Cloadp outp 0 5p
 Cloadn outn 0 5p
 Rload outp outn 100k

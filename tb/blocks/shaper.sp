@@ -15,8 +15,12 @@ Vout out 0 dc 0.7 ac 1 pulse(0.7 0.75 2u 10n 10n 1 2)
 Vout_small out_small 0 pulse(0.7 0.70625 2u 10n 10n 1 2)
 Ibp ibp 0 20u
 Ibp_small ibp_small 0 20u
-Xshaper out s vref_q vdd 0 ibp shaper
-Xshaper_small out_small s_small vref_q vdd 0 ibp_small shaper
+* low range, 1 us
+Vrange range 0 0
+Vpk0 pk0 0 3.3
+Vpk1 pk1 0 0
+Xshaper out s vref_q vref_q range pk0 pk1 vdd 0 ibp shaper
+Xshaper_small out_small s_small vref_q vref_q range pk0 pk1 vdd 0 ibp_small shaper
 
 * buffer input load
 Rload s buffer_ground 25k

@@ -1,12 +1,15 @@
 * model: step of the charge amplifier with the shaper as its load
-.param range_high=0 cal_on=0
+.param range_high=0 cal_on=0 ramp=0
 .include ../../cells/csa.spice
 
-* under the channel's instance names, so that the channel's first guesses apply
+* under the channel's instance names, so that the channel's first guesses apply; the shaper at 1 us
 .subckt csa_loaded in tp cal range ibias vdd vss
 Xcsa in out range cal tp vdd vss ibp_csa ibn_csa csa
-Xshaper out s vref_q vdd vss ibp_shaper shaper
+Xshaper out s vref_q vref range vdd vss vdd vss ibp_shaper shaper
 Xbias ibias vref vref_q vdd vss ibp_csa ibn_csa ibp_shaper ibp_buffer bias
+* The buffer's bias diode loads the bias block's buffer branch as in the channel. Left open, that branch
+* stalled the high range's operating point at the slow corner.
+Xbuffer_diode ibp_buffer ibp_buffer vdd vdd sg13_hv_pmos w=10u l=2u
 .ends csa_loaded
 
 Vdd vdd 0 {vdd}

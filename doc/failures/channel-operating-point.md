@@ -38,3 +38,25 @@ offset runs of the three corners, and in every run at the five crossings (scratc
 the 20 ms fallback stay as a safety net. The guesses must be regenerated after a circuit change that moves a
 node by more than about 0.1 V or renames it. A guess for a node that no longer exists stops ngspice with a
 syntax error, because each guess is an expression in `vdd`.
+
+## Guesses that survive a redraw
+
+A guess for every node made each drawing a source of stale guesses: the extraction of a drawn block names the
+nets that match no schematic net by their position (`net_305_82_189_63`), and those names change with any
+redraw. We first kept only the channel's own nets and the ports of its blocks, 12 guesses. With them every
+operating point of the sign-off fell back to gmin stepping, and one slow offset sample found none. The core's
+inner nets are what Newton needs: the folded cascode's internal levels and the feedback chains' taps.
+
+`make nodeset` now keeps the channel's nets, the bench nets on its ports, the nets labelled in a drawn block's
+top cell, and every net inside a block that carries its schematic name, and drops every net named by its
+position (`measure/nodeset.py`). A schematic name survives a redraw, because the extraction names each net that
+matches the schematic after it.
+
+The peaking code then broke it again. Two static pins select the shaper's segments, and a parked segment's inner
+plate sits at a level that the code sets: the plate of a switched C1 segment is at `vss` when the segment is in
+and at `mid2` when it is parked, 1.5 V apart, and the DC path's switched rhigh taps and the buffer's hold nodes
+move as far. A guess right at 1 us is wrong by volts at the other settings, and every run at another setting
+went through gmin stepping. `make nodeset` now also finds the operating point at the three other settings and
+in the high range, each started from the 1 us point, and gives no guess for a node that any of them moves by
+0.1 V or more (six nets). The runs at every setting then converge at once (`signoff sim signoff/channel.toml
+settings transfer --corner tt,slow,fast`, no gmin or source stepping in any log).
