@@ -45,6 +45,9 @@ signoff: tools layout model
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
 	  $(SIGNOFF) run $$config || status=1; \
 	done; \
+	echo; echo "Operating points of the channel's sign-off runs:"; \
+	$(PYTHON) -m measure.convergence build/signoff/channel > build/convergence.txt || status=1; \
+	tail -1 build/convergence.txt; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
@@ -52,13 +55,14 @@ test: pytest signoff
 
 # block benches, outside sign-off
 blocks: tools
-	@for deck in $$(ls tb/blocks/*.sp | grep -v overrange); do \
+	@for deck in $$(ls tb/blocks/*.sp); do \
 	  echo "== $$deck"; (cd tb/blocks && ngspice -b $$(basename $$deck)) || exit 1; \
 	done
 
-# twice full scale in each range, each stage's excursion
-overrange: tools
-	cd tb/blocks && ngspice -b overrange.sp | grep "^range [01] "
+# twice full scale in each range, each stage's excursion, extracted core at tt and slow, outside CI
+overrange: tools layout
+	$(SIGNOFF) sim tb/records.toml overrange --corner tt,slow --out build/records/overrange
+	@for corner in tt slow; do echo "== $$corner"; grep "^range [01] " build/records/overrange/spec/overrange/$$corner/run.log; done
 
 # first guesses for the operating point, after a circuit change
 nodeset: tools layout
@@ -72,7 +76,10 @@ convergence:
 # every channel bench at the crossings of the corners, outside sign-off
 CROSSINGS := cold_fast_passives,hot_low_supply,hot_low_supply_slow_passives,slow_mos_fast_passives,fast_mos_slow_passives
 crossings: tools
-	$(SIGNOFF) sim tb/crossings.toml transfer ratio noise stability power startup offset baseline settings --corner $(CROSSINGS) --out build/crossings
+	@# signoff sim fails wherever a row misses at a crossing, typical-only rows among them; measure/crossings.py
+	@# judges the rows that apply to the crossings and fails on any value that is missing
+	$(SIGNOFF) sim tb/crossings.toml transfer ratio noise stability power startup offset baseline settings --corner $(CROSSINGS) --out build/crossings \
+	  || echo "signoff sim reports misses; the table below names those of the rows that apply"
 	$(PYTHON) -m measure.crossings build/crossings/spec > doc/crossings.md
 
 # the Verilog-A model; the model bench builds its own copy in each run folder

@@ -4,9 +4,11 @@ Design review of the channel plan
 The plan was reviewed before any transistor was sized, by reviewers who saw only the specification, the locked
 limits and the plan. They worked concrete cases by hand and reported only faults they could show. The table
 keeps each finding with the fix that went into the plan and the bench or run that now covers it. A second
-review, of the drawn core and the model, added rows 11 to 18. Figures in rows 1 to 10 are from the first cut's
-schematic, in its sign-off run ``signoff run signoff/channel.toml``, unless a row names another run; the README
-has the current figures on the extracted core.
+review, of the drawn core and the model, added rows 11 to 18, and a third, of the plan for the pole-zero-cancelled
+shaper with selectable peaking, rows 19 to 22. Figures in rows 1 to 10 are from the first cut's schematic, in its
+sign-off run ``signoff run signoff/channel.toml``, unless a row names another run. Figures in rows 19 to 22 are
+from ``signoff run signoff/channel.toml`` of commit 75b0eb3 (extracted core, schematic shaper, buffer and bias),
+which ended SIGNOFF PASS, unless a row names another run; the README has the current figures.
 
 .. list-table::
    :header-rows: 1
@@ -22,12 +24,12 @@ has the current figures on the extracted core.
        scale, so full scale and nonlinearity fail in both ranges.
      - high
      - Stage 1 gain 14, the remaining gain of 2.7 in a multiple-feedback two-pole stage 2.
-     - ``transfer`` at every corner. Runs at twice full scale outside CI (``make overrange`` at typical, and the
-       same deck with the slow corner's models, 3.0 V and -40 C), schematic. At typical stage 1 falls by
-       1.05 V (low range) and 1.18 V (high range) from 1.49 V, ``s`` rises by 1.04 and 1.05 V, and the
-       differential peak is 2.003 and 2.014 V. At the slow corner stage 1 falls by 1.00 and 1.10 V from
-       1.35 V, ``s`` rises by 0.94 and 0.95 V and the differential peak is 1.823 and 1.829 V. In every case
-       the peak is twice the full-scale peak within 0.1%, so nothing clips.
+     - ``transfer`` at every corner. Runs at twice full scale outside CI (``make overrange``, typical and slow,
+       extracted core, with the pole-zero shaper, whose stage 1 has a gain of 21): stage 1 falls by 1.51 V
+       from 1.52 V at typical and by 1.36 V from 1.37 V at the slow corner, within 10 mV of ``vss``, the end of
+       its swing. The differential peak is 2.013 and 2.020 V at typical and 1.839 and 1.833 V slow (low and
+       high range), 0.6 to 1.2% above twice the full-scale peak. Twice full scale is the edge of the range;
+       the first cut, with a gain of 14, had 0.4 V to spare there.
    * - 2
      - Noise added after the shaper (the buffer's resistors over a 10 MHz band) was not budgeted and gives about
        990 e in the high range at 85 C.
@@ -48,8 +50,8 @@ has the current figures on the extracted core.
      - high
      - RC products of 0.41 us in the plan. The built channel needed 0.389 us, because the charge amplifier
        rises more slowly than planned (see ``doc/failures/channel-peaking-and-ratio.md``).
-     - ``transfer`` peaking rows at every corner: 0.82 to 1.18 us. The crossing runs outside CI are not
-       done yet and are listed as ``crossings`` in ``signoff/pending``.
+     - ``transfer`` peaking rows at every corner: 0.82 to 1.18 us on the first cut, 0.815 to 1.173 us with
+       the pole-zero shaper. The five crossings of the corners: ``doc/crossings.md``.
    * - 5
      - tau_f = 140 us gives 82.6 us at the fast corner, below 100 times the peaking time.
      - medium
@@ -118,9 +120,10 @@ has the current figures on the extracted core.
      - The planted fault in ``csa_feedback`` stops failing once ``csa`` is extracted, because the
        extraction comes from the unchanged drawing.
      - medium
-     - The circuit fault moved to the shaper, which stays schematic: stage 1 gets the 1 pF unit as Ca'. The
-       layout has its own fault, a TopMetal1 strap that stops short of two high-range units.
-     - The faults check of both configurations (``spec:full_scale_low_typical`` and ``lvs``).
+     - The circuit fault moved to the shaper, which stays schematic. It was first a wrong Ca' unit; with the
+       pole-zero network it is a slip in the network (row 19). The layout has its own fault, a TopMetal1 strap
+       that stops short of two high-range units.
+     - The faults check of both configurations (``spec:baseline_high`` and ``lvs``).
    * - 15
      - The stability bench breaks the charge amplifier's loop on its instance line in ``.subckt csa``, which
        the flat extracted netlist does not have.
@@ -141,7 +144,7 @@ has the current figures on the extracted core.
      - medium
      - Feedback rhigh units 25% longer in both branches.
      - ``transfer`` prints ``tau_f_over_tpeak_low`` and ``tau_f_over_tpeak_high`` at every corner; the five
-       crossings in ``doc/crossings.md`` (schematic) read 140 or more.
+       crossings in ``doc/crossings.md`` (extracted core, pole-zero shaper) read 144.9 or more at 1 us.
    * - 18
      - After 10 times full scale the CR stage's undershoot holds the baseline about 70 mV low for several
        hundred us.
@@ -151,3 +154,51 @@ has the current figures on the extracted core.
      - ``make recovery`` (``doc/recovery.md``, extracted core): the deepest undershoot is 56 mV at typical,
        39 mV slow and 85 mV fast in the low range, and the output stays within 10 mV of its baseline from
        417, 572 and 281 us after 1 pC.
+   * - 19
+     - One unswitched network of five copies of the low-range feedback branch cancels the low range but leaves
+       the high range 4.55 mV low 16 us after 400 fC, because the high branch's three-unit chain conducts
+       within a few us while a nine-unit chain passes only its capacitance for tens of us.
+     - high
+     - The network is switched with ``range``: four low-branch copies in the low range, one low and one high
+       copy in the high range, 39 rhigh units and 14 pF of the core's own units. Series switches at both ends,
+       the parked copy held at a replica of ``out`` and at ``vref``. The high copy uses the 1 pF unit rather
+       than the core's 1.3% larger one, which centres the gain ratio (4.008 at typical).
+     - ``baseline`` rows, at most 1 mV below the baseline from 5 us to 1 ms after full scale: 0 mV in both
+       ranges at every corner. Gain-ratio rows: 3.987 to 4.017, 3.985 to 4.020 under mismatch. The fault
+       ``tests/faults/shaper_high_copy_chain.patch`` (nine units in the high copy) must fail
+       ``baseline_high``. Recovery after 10 times full scale: ``doc/recovery.md``.
+   * - 20
+     - The network passes DC. The core's output sits 0.6 to 0.8 V below ``vref_q``, and that current through
+       Ra would move the differential baseline by -59 to -199 mV; a stage-1 reference at the core's level
+       clips stage 1 at full scale.
+     - high
+     - A replica of the core's output level (one finger of the input device at its current density) drives a
+       matched rhigh path from ``mid2``, stage 2's input node, whose conductance follows Ra with the peaking
+       code. It takes out of ``mid2`` the current that the network's DC lifts stage 1 by, so ``s`` stays at
+       ``vref_q``. No servo and no second reference.
+     - ``offset`` row at every corner, 30 mismatch samples: mean and 3 sigma within -11.3 and 7.4 mV
+       (limit ±20). The crossings: ``doc/crossings.md``.
+   * - 21
+     - The buffer's pole, the core's rise and the amplifiers' poles do not scale with the peaking code, so at
+       0.5 us the full-scale peak would fall to 0.85 to 0.90 of its 1 us value.
+     - medium
+     - The buffer's 2 pF shunt capacitors are switched out at 0.5 us. The segments of Ra, C1 and C2 are not
+       binary: each setting's time constants were fitted so that full scale is 1.0 V and the peak lands
+       inside its band (``doc/failures/shaper-peaking-segments.md``).
+     - ``settings`` rows at every corner: full scale 0.993 to 1.007 V at typical at 0.5, 1.5 and 2 us, 0.897 to
+       1.127 V over the corners; peaking time within 25% of the setting everywhere, nearest the bound at
+       2 us in the high range on the fast corner (1.537 us against 1.5). At the crossing
+       ``cold_fast_passives`` the high range misses at 0.5 us (0.373 us) and 2 us (1.498 us), listed in
+       ``signoff/pending`` (``doc/crossings.md``).
+   * - 22
+     - The network's own noise was not budgeted. In the high range it carries the charge but makes the noise of
+       a whole feedback network, and it adds rhigh end capacitance at ``sum1``; the high range would come
+       within 2% of the 1800 e limit at the fast corner.
+     - medium
+     - Stage 1 won it back: Ca' 0.38 pF (a gain of 21 from ``out`` over the network's 8 pF, against 14 before),
+       a nine-finger amplifier with 180 uA of tail, and its bias gate low-passed
+       (``doc/failures/shaper-tail-noise.md``).
+     - ``noise`` rows: the high range reads 1364, 1176 and 1565 e at typical, slow and fast, 13% under the
+       limit at the fast corner. ``noise`` prints the network's share (229 e in the high range at typical,
+       271 e fast) beside stage 1's and the DC path's. ENC at the other settings: ``make settings-noise``
+       (datasheet).

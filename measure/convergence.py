@@ -83,6 +83,7 @@ def main():
         failed, runs = failed + count, runs + len(lines)
     if failed:
         raise MeasureError(f"{failed} of {runs} runs needed a fallback to find the operating point or have no readable log")
+    print(f"all {runs} runs found their operating point by Newton iteration alone")
 
 
 if __name__ == "__main__":

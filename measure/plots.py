@@ -19,7 +19,10 @@ CORNERS = ("tt", "slow", "fast")
 RANGES = {0: "low", 1: "high"}
 FULL_SCALE_FC = {0: 100, 1: 400}
 COLOURS = {"tt": "tab:blue", "slow": "tab:green", "fast": "tab:red"}
-GROUPS = ("input_device", "source_sink", "feedback_resistors", "csa_other", "shaper_stage1", "after_shaper", "bias", "bench")
+GROUPS = ("input_device", "source_sink", "feedback_resistors", "csa_other", "shaper_network", "shaper_stage1",
+          "shaper_dc_path", "after_shaper", "bias", "bench")
+# the peaking settings, as the model bench names its transistor pulses (1 us has no setting in the name)
+SETTINGS = {"050": "0.5 us", "": "1 us", "150": "1.5 us", "200": "2 us"}
 START = 1e-6
 
 
@@ -41,24 +44,44 @@ def save(figure, name):
     plt.close(figure)
 
 
-def pulses():
+def pulse_trace(path):
+    """Time after the charge (us) and outp - outn from its baseline (mV) of one model-bench pulse file."""
+    time, (outp, outn) = read_wrdata(path, 2)
+    diff = outp - outn
+    baseline = diff[(time > START - 0.4e-6) & (time < START)].mean()
+    return (time - START) * 1e6, (diff - baseline) * 1e3
+
+
+def pulse_figure(draw, title, legend, name):
+    """Both ranges side by side; draw(axis, code) puts the curves of one range."""
     figure, axes = plt.subplots(1, 2, figsize=(8, 3.2), sharex=True)
-    for code, name in RANGES.items():
-        axis = axes[code]
-        for corner in CORNERS:
-            folder = RUN / "model" / corner
-            for prefix, style, label in (("channel_pulse", "-", corner), ("model_pulse", ":", None)):
-                time, (outp, outn) = read_wrdata(folder / f"{prefix}_{code}.txt", 2)
-                diff = outp - outn
-                baseline = diff[(time > START - 0.4e-6) & (time < START)].mean()
-                axis.plot((time - START) * 1e6, (diff - baseline) * 1e3, style, color=COLOURS[corner], label=label)
-        axis.set_title(f"{name} range, 50 fC")
-        axis.set_xlabel("time after the charge (us)")
-        axis.set_xlim(-0.5, 5)
-        axis.grid(alpha=0.3)
+    for code, range_name in RANGES.items():
+        draw(axes[code], code)
+        axes[code].set_title(f"{range_name} range, {title}")
+        axes[code].set_xlabel("time after the charge (us)")
+        axes[code].set_xlim(-0.5, 5)
+        axes[code].grid(alpha=0.3)
     axes[0].set_ylabel("outp - outn (mV)")
-    axes[0].legend(title="extracted core; model dotted", fontsize=8)
-    save(figure, "pulse.png")
+    axes[0].legend(title=legend, fontsize=8)
+    save(figure, name)
+
+
+def pulses():
+    def draw(axis, code):
+        for corner in CORNERS:
+            for prefix, style, label in (("channel_pulse", "-", corner), ("model_pulse", ":", None)):
+                axis.plot(*pulse_trace(RUN / "model" / corner / f"{prefix}_{code}.txt"), style, color=COLOURS[corner],
+                          label=label)
+    pulse_figure(draw, "50 fC", "extracted core; model dotted", "pulse.png")
+
+
+def settings():
+    """The transistor channel's 50 fC pulse at each peaking setting, both ranges, at typical."""
+    def draw(axis, code):
+        for setting, label in SETTINGS.items():
+            stem = f"channel_pulse_{setting}_{code}" if setting else f"channel_pulse_{code}"
+            axis.plot(*pulse_trace(RUN / "model" / "tt" / f"{stem}.txt"), label=label)
+    pulse_figure(draw, "50 fC, typical", "extracted core", "settings.png")
 
 
 def linearity():
@@ -126,7 +149,7 @@ def enc_sweep():
     save(figure, "enc_cdet.png")
 
 
-PLOTS = {"pulse": pulses, "linearity": linearity, "noise": noise_shares, "enc": enc_sweep}
+PLOTS = {"pulse": pulses, "settings": settings, "linearity": linearity, "noise": noise_shares, "enc": enc_sweep}
 
 
 def main():

@@ -175,6 +175,10 @@ def enc_tables(folder):
     return "\n".join(lines), stream.getvalue()
 
 
+# the project's goal for the recovery after 10 times full scale
+RECOVERY_GOAL_US = 30
+
+
 def recovery_table(folder):
     """The markdown page of the recovery record."""
     records = {(corner, code): read_recovery(path, code)
@@ -184,10 +188,11 @@ def recovery_table(folder):
 
     ends = sorted({f"{record.end * 1e3:g} ms" for record in records.values()})
     lines = ["# Recovery after 10 times full scale", "",
-             paragraph("A charge of 10 times full scale clips the shaper and the buffer. The CR stage has no "
-                       "pole-zero cancellation, so the charge amplifier's slow decay shows at the output as an "
-                       "undershoot, which returns with the feedback time constant. The undershoot, not the clipping, "
-                       "sets the recovery time."), "",
+             paragraph("A charge of 10 times full scale clips the shaper and the buffer. The shaper's pole-zero "
+                       "network, built of copies of the charge amplifier's feedback branches, cancels the "
+                       "amplifier's slow decay, so that no long undershoot follows the clipping. The goal is an "
+                       f"output back within 10 mV of its baseline at most {RECOVERY_GOAL_US:g} us after the pulse, "
+                       "in both ranges at every corner."), "",
              paragraph("The record puts a 10 ns current pulse of 1 pC into the low range and 4 pC into the high "
                        "range and follows the differential output (outp - outn) to the end of a run of "
                        f"{' or '.join(ends)}. The baseline is its mean over the 0.4 us before the pulse. The recovery "
@@ -206,8 +211,13 @@ def recovery_table(folder):
                 unsettled.append(f"{RANGES[code]} range at {corner}")
             else:
                 settled = f"{record.time * 1e6:.0f}"
+            # an undershoot that rounds to zero has no time worth giving
+            if record.undershoot <= -0.05e-3:
+                depth, at = f"{record.undershoot * 1e3:.1f}", f"{record.undershoot_at * 1e6:.0f}"
+            else:
+                depth, at = "0.0", "none"
             lines.append(f"| {RANGES[code]} | {charges[code]} | {corner} | {record.peak:.3f} | "
-                         f"{record.undershoot * 1e3:.1f} | {record.undershoot_at * 1e6:.0f} | {settled} | "
+                         f"{depth} | {at} | {settled} | "
                          f"{record.residual * 1e3:.2f} |")
     lines.append("")
     if unsettled:
@@ -218,6 +228,11 @@ def recovery_table(folder):
         worst = max(abs(record.residual) for record in records.values())
         lines += [paragraph("Every output came back into the band before the last quarter of its run, and at the "
                             f"end every one is within {worst * 1e3:.2f} mV of its baseline."), ""]
+    late = [f"{RANGES[code]} range at {corner} ({'not settled' if record.time is None else f'{record.time * 1e6:.0f} us'})"
+            for (corner, code), record in sorted(records.items(), key=lambda item: (item[0][1], CORNERS.index(item[0][0])))
+            if record.time is None or record.time * 1e6 > RECOVERY_GOAL_US]
+    lines += [paragraph(f"The {RECOVERY_GOAL_US:g} us goal is missed in the {', '.join(late)}." if late else
+                        f"The {RECOVERY_GOAL_US:g} us goal is met in both ranges at every corner."), ""]
     lines += [f"The figures come from the extracted core and were made by `make recovery`, which runs `{run}`.",
               "Only the three sign-off corners were run, without mismatch.", ""]
     return "\n".join(lines)

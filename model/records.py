@@ -219,9 +219,10 @@ def write_linearity():
     print(f"Made by {COMMAND.format(target='model-linearity', record='linearity')}. Each range runs 81 detector charges from zero "
           "to twice full scale (2.5 fC steps in the low range, 10 fC in the high range). The nonlinearity is the largest "
           "residual from the least-squares line, in percent of the line's output at the largest charge of the span. The "
-          "model's equations are linear, so these figures are the run's numerical floor. The transistor channel's own "
-          "nonlinearity comes from the transfer bench at every corner, and its twice-full-scale run (make overrange) "
-          "found no clipping.\n")
+          "model's equations are linear, so these figures come from the simulator's time steps and tolerances, not "
+          "from the model. The transistor channel's own nonlinearity comes from the transfer bench at every corner, "
+          "and its twice-full-scale run (make overrange) brings the shaper's stage 1 to the end of its swing, so the "
+          "model's range beyond full scale is wider than the chip's.\n")
     print("| Corner | Range | Gain (mV/fC) | Nonlinearity to full scale (%) | Nonlinearity to twice full scale (%) |")
     print("|---|---|---|---|---|")
     for (corner, name), figures in sorted(results.items(), key=order):
@@ -241,6 +242,22 @@ def write_calibration():
         print(f"| {corner} | {name} | {capacitance * 1e12:.4f} | {inl:.2g} |")
 
 
+# the project's goal for the baseline at rate: under 5 mV of shift at 100 kHz
+RATE_GOAL_HZ = 100e3
+RATE_GOAL_V = 5e-3
+
+
+def rate_goal(results):
+    """One sentence on the goal, from the largest baseline shift at the goal's rate over corners and ranges."""
+    shifts = {key[:2]: shift for key, (shift, _) in results.items() if key[2] == RATE_GOAL_HZ}
+    if not shifts:
+        raise MeasureError(f"the record has no run at {RATE_GOAL_HZ / 1e3:g} kHz")
+    (corner, name), worst = max(shifts.items(), key=lambda item: abs(item[1]))
+    verdict = "met" if abs(worst) < RATE_GOAL_V else "missed"
+    return (f"The goal, a baseline shift under {RATE_GOAL_V * 1e3:g} mV at {RATE_GOAL_HZ / 1e3:g} kHz, is {verdict}: "
+            f"the largest shift there is {worst * 1e3:.2f} mV ({name} range at {corner}).")
+
+
 def write_rate():
     results = rate(fitted())
     print("# Pulse trains on the model\n")
@@ -255,6 +272,8 @@ def write_rate():
             for rate_hz in RATES:
                 shift, peak = results[corner, name, rate_hz]
                 print(f"| {corner} | {name} | {rate_hz / 1e3:g} | {shift * 1e3:.2f} | {peak:.4f} | {peak - shift:.4f} |")
+    print("\n" + rate_goal(results) + " These are the model's figures: its network cancels its own lumped feedback pole "
+          "exactly, while the transistor channel's baseline rows bound what the chip's network leaves.")
 
 
 RECORDS = {"linearity": write_linearity, "calibration": write_calibration, "rate": write_rate}

@@ -6,10 +6,6 @@
 
 Vdd vdd 0 {vdd}
 
-* bias currents from the bench
-Iibp ibp 0 20u
-Iibn 0 ibn 20u
-
 * detector, controls through a driver's resistance, test pulse through 50 ohm
 Cdet in 0 150p
 Vrange range_drive 0 0
@@ -19,13 +15,24 @@ Rcal cal_drive cal 1k
 Vtp tp_drive 0 PWL(0 50m 1u 50m 1.02u 0)
 Rtp tp_drive tp 50
 
-* the shaper's 10 pF input capacitor into its virtual ground
-Cload out shaper_input 10p
-Vshaper_input shaper_input 0 {0.45*vdd}
+* The core sits in Xdut as Xcsa with its output, bias inputs and load, as in the channel, so that the
+* channel's first guesses name their nets (xdut.out, xdut.ibp_csa, xdut.xcsa.xamp_fold, ...).
+.subckt core in range cal tp vdd vss
+Xcsa in out range cal tp vdd vss ibp_csa ibn_csa csa
+* bias currents from the bench
+Iibp ibp_csa vss 20u
+Iibn vss ibn_csa 20u
+* the pole-zero network's 8 pF (both ranges) into the shaper's virtual ground
+Cload out shaper_input 8p
+Vshaper_input shaper_input vss {0.45*vdd}
+.ends core
+Xdut in range cal tp vdd 0 core
 
-Xcsa in out range cal tp vdd 0 ibp ibn csa
+* first guesses for the core's nets, from the channel's operating points (make nodeset)
+.param ramp=0
+.include nodeset_csa.spice
 
-.save v(vdd) v(out)
+.save v(vdd) v(xdut.out)
 
 .control
 * where Newton and stepping fail, the transient operating point runs 20 ms so that the ms filters settle
@@ -38,9 +45,9 @@ foreach range 0 1
   let range_level = $range * $supply
   alter vrange dc = $&range_level
   tran 2n 6u 0 5n
-  meas tran base AVG v(out) from=0.6u to=1u
-  meas tran top MAX v(out) from=1u to=6u
-  meas tran bottom MIN v(out) from=1u to=6u
+  meas tran base AVG v(xdut.out) from=0.6u to=1u
+  meas tran top MAX v(xdut.out) from=1u to=6u
+  meas tran bottom MIN v(xdut.out) from=1u to=6u
   let rise = top - base
   let fall = base - bottom
   set rise_$range = "$&rise"

@@ -92,14 +92,26 @@ def test_folder_without_runs_fails(tmp_path):
         run_folders(tmp_path / "absent")
 
 
+def run_script(folder):
+    return subprocess.run([sys.executable, "-m", "measure.convergence", str(folder)], cwd=ROOT,
+                          capture_output=True, text=True)
+
+
 def test_script_exits_non_zero_and_prints_every_run(tmp_path):
     deck_run(tmp_path, "noise", "ngspice_newton.txt")
     deck_run(tmp_path, "power", "ngspice_optran.txt")
-    result = subprocess.run([sys.executable, "-m", "measure.convergence", str(tmp_path)], cwd=ROOT,
-                            capture_output=True, text=True)
+    result = run_script(tmp_path)
     assert result.returncode == 1
     assert len(result.stdout.splitlines()) == 2
     assert "1 of 2 runs" in result.stderr
+
+
+def test_script_sums_up_a_clean_folder(tmp_path):
+    deck_run(tmp_path, "noise", "ngspice_newton.txt")
+    deck_run(tmp_path, "power", "ngspice_newton.txt")
+    result = run_script(tmp_path)
+    assert result.returncode == 0
+    assert result.stdout.splitlines()[-1] == "all 2 runs found their operating point by Newton iteration alone"
 
 
 # The wording comes from ngspice itself, so a new version that words it otherwise must fail here.

@@ -80,3 +80,21 @@ def test_rows_are_ordered_by_corner_then_range_in_both_orders():
     assert [key for key, _ in sorted(rows.items(), key=records.order)] == [("tt", "low"), ("tt", "high"), ("slow", "high"), ("fast", "low")]
     reversed_rows = dict(reversed(list(rows.items())))
     assert [key for key, _ in sorted(reversed_rows.items(), key=records.order)] == [("tt", "low"), ("tt", "high"), ("slow", "high"), ("fast", "low")]
+
+
+# the rate goal
+@pytest.mark.parametrize("low, high, verdict, worst", [
+    (-0.0012, 0.0031, "met", "3.10 mV (high range at tt)"),
+    (0.0031, -0.0012, "met", "3.10 mV (low range at tt)"),
+    (-0.0071, 0.0002, "missed", "-7.10 mV (low range at tt)"),
+])
+def test_rate_goal_names_the_largest_shift(low, high, verdict, worst):
+    results = {("tt", "low", 100e3): (low, 0.5), ("tt", "high", 100e3): (high, 0.5),
+               ("tt", "low", 300e3): (-0.2, 0.3)}
+    text = records.rate_goal(results)
+    assert f"is {verdict}" in text and f"the largest shift there is {worst}" in text
+
+
+def test_rate_goal_without_the_goal_rate_fails():
+    with pytest.raises(MeasureError, match="no run at 100 kHz"):
+        records.rate_goal({("tt", "low", 300e3): (-0.2, 0.3)})

@@ -5,7 +5,7 @@ import pytest
 
 from measure.common import MeasureError
 from measure.nodeset import (CONFIG, POSITION, channel_nets, drawn_cells, fit, kept_names, layout_labels,
-                             nodeset_text, read_nodes, steady, surviving)
+                             nodeset_text, read_nodes, steady, surviving, core_lines)
 
 ROOT = Path(__file__).resolve().parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -154,3 +154,10 @@ def test_listing_with_other_nodes_fails():
         steady([{"a": 1.0, "b": 1.0}, {"a": 1.0}])
     with pytest.raises(MeasureError, match="no listing"):
         steady([])
+
+
+def test_core_guesses_keep_the_core_and_its_input():
+    lines = {"in": (1.7, -0.3), "xdut.xcsa.xamp_fold": (1.6, 0.0), "xdut.out": (1.7, -0.3), "xdut.xcsab.x": (0, 1),
+             "xdut.xshaper.sum1": (0.0, 0.46)}
+    assert core_lines(lines) == {"in": (1.7, -0.3), "xdut.xcsa.xamp_fold": (1.6, 0.0), "xdut.out": (1.7, -0.3)}
+    assert "the charge amplifier's nets" in nodeset_text(core_lines(lines), core=True)

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from measure.common import MeasureError
-from measure.noise import device_totals, drawn_groups, main, shares
+from measure.noise import device_totals, drawn_groups, group_of, main, shares
 from measure.rawfile import read_raw
 
 CASES = Path(__file__).parent / "cases"
@@ -149,3 +149,19 @@ def test_drawn_devices_take_their_net_groups():
     assert grouped["csa_other"] == 0
     with pytest.raises(MeasureError, match="x99"):
         shares(3e-4, {"n.xdut.xcsa.x99.nsg13_hv_nmos": 3e-4}, drawn)
+
+
+@pytest.mark.parametrize("device, group", [
+    ("n.xdut.xshaper.xcopy2.xr3.nr1", "shaper_network"),
+    ("n.xdut.xshaper.xswitch_high.xseries_out.nsg13_hv_nmos", "shaper_network"),
+    ("n.xdut.xshaper.xamp1.xminp.nsg13_hv_pmos", "shaper_stage1"),
+    ("n.xdut.xshaper.xra_pk1a.nr1", "shaper_stage1"),
+    ("n.xdut.xshaper.xbypass0_p.nsg13_hv_pmos", "shaper_stage1"),
+    ("n.xdut.xshaper.xrm_base.nr1", "shaper_dc_path"),
+    ("n.xdut.xshaper.xmrep.nsg13_hv_nmos", "shaper_dc_path"),
+    ("n.xdut.xshaper.xamp2.xminp.nsg13_hv_pmos", "after_shaper"),
+    ("n.xdut.xshaper.xr1.nr1", "after_shaper"),
+    ("n.xdut.xbuffer.xamp.xinp.nsg13_hv_pmos", "after_shaper"),
+])
+def test_shaper_devices_fall_in_their_groups(device, group):
+    assert group_of(device, {}) == group

@@ -24,6 +24,11 @@ def waveform(tail=-0.07, tau=TAU, peak=1.5, end=2e-3):
     return time, BASELINE + pulse + settling
 
 
+def flat(text):
+    """The text with its line breaks and runs of spaces as single spaces, as a paragraph reads."""
+    return " ".join(text.split())
+
+
 def write_raw(path, time, diff, names=("time", "diff")):
     lines = ["Title: test", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",
              f"No. Points: {len(time)}", "Variables:"]
@@ -144,6 +149,36 @@ def test_recovery_table_names_an_unsettled_run(tmp_path):
     assert "| high | 4 pC | fast | 1.200 | -70.0 | 9 | 398 |" in text
     assert "in the high range at slow." in text
     assert "extracted core" in text and "signoff sim tb/records.toml recovery" in text
+    assert ("30 us goal is missed in the low range at tt (398 us), low range at slow (398 us), low range at fast "
+            "(398 us), high range at tt (398 us), high range at slow (not settled), high range at fast (398 us).") in flat(text)
+
+
+@pytest.mark.parametrize("quick", ["low", "high"])
+def test_recovery_goal_names_only_the_slow_range(tmp_path, quick):
+    # a -20 mV tail with 5 us enters the 10 mV band 5 us ln 2 after it starts: 12.5 us after the pulse
+    fast, slow = dict(tail=-0.02, tau=5e-6), dict(tail=-0.07, tau=TAU)
+    for folder in run_folders(tmp_path, "recovery").values():
+        write_raw(folder / "recovery_0.raw", *waveform(**(fast if quick == "low" else slow)))
+        write_raw(folder / "recovery_1.raw", *waveform(**(slow if quick == "low" else fast)))
+    text = recovery_table(tmp_path)
+    other = "high" if quick == "low" else "low"
+    assert (f"30 us goal is missed in the {other} range at tt (398 us), {other} range at slow (398 us), "
+            f"{other} range at fast (398 us).") in flat(text)
+    assert f"| {quick} | {'1 pC' if quick == 'low' else '4 pC'} | tt | 1.500 | -20.0 | 9 | 12 |" in text
+
+
+def test_recovery_goal_met_everywhere(tmp_path):
+    for folder in run_folders(tmp_path, "recovery").values():
+        for code in (0, 1):
+            write_raw(folder / f"recovery_{code}.raw", *waveform(tail=-0.02, tau=5e-6))
+    assert "The 30 us goal is met in both ranges at every corner." in flat(recovery_table(tmp_path))
+
+
+def test_no_undershoot_has_no_time(tmp_path):
+    for folder in run_folders(tmp_path, "recovery").values():
+        for code in (0, 1):
+            write_raw(folder / f"recovery_{code}.raw", *waveform(tail=0.0))
+    assert "| low | 1 pC | tt | 1.500 | 0.0 | none |" in recovery_table(tmp_path)
 
 
 # ENC

@@ -1,23 +1,24 @@
 * overrange: twice full scale in each range, each stage's excursion from its baseline
-.include corner_tt.spice
-.temp 27
-.param vdd=3.3 range_high=0 cal_on=0 ramp=0
-.include ../../cells/csa_amp.spice
-.include ../../cells/csa_feedback.spice
-.include ../../cells/shaper.spice
-.include ../../cells/out_buffer.spice
-.include ../../cells/bias.spice
+.param range_high=0 cal_on=0 ramp=0
 .include ../../cells/csa.spice
 .include ../../cells/channel.spice
 .include ../fixture.spice
 
 Idet in 0 PULSE(0 0 1u 1n 1n 9n 1)
 Vtp tp_drive 0 0
-.options method=gear reltol=1e-4
+
+.save v(vdd) v(outp) v(outn) v(xdut.out) v(xdut.xshaper.stage1) v(xdut.s)
 
 .control
+* where Newton and stepping fail, the transient operating point runs 20 ms so that the ms filters settle
+optran 1 1 1 10u 20m 0
+op
+let supply_now = v(vdd)
+set supply = "$&supply_now"
+destroy all
+
 foreach range 0 1
-  let range_level = $range * 3.3
+  let range_level = $range * $supply
   alter vrange dc = $&range_level
   let charge = 200e-15 * (1 + 3 * $range)
   let level = charge / 10n

@@ -4,19 +4,64 @@ The channel keeps the plan's blocks and ports. The points below are where the bu
 plan's values, with the reason for each. Each figure names its run and says whether it comes from the
 schematic or the extracted core.
 
-## Shaper input capacitor and RC products
+## Pole-zero-cancelled shaper
 
-Ca is 10 pF instead of 20 pF (Ca' 0.714 pF, Ra 544 kOhm, gain still 14), and every RC product is 0.389 us
-instead of 0.41 us. With 20 pF the charge amplifier's low range rose in about 150 ns instead of 50 ns, which
-pushed the slow corner's peaking time past 1.25 us and cost the low range up to 2.2% of its peak at the fast
-corner, enough to move the gain ratio under 3.92. `doc/failures/channel-peaking-and-ratio.md` has the numbers.
-Stage 2 now uses R1 = 36.9 kOhm, R2 = R3 = 100 kOhm, C1 = 9.15 pF and C2 = 1.65 pF. C1 returns to `vss`
-rather than `vref_q`, so that its signal current does not disturb the high-impedance quiet reference.
+The plan's CR stage (Ca = 10 pF, Ca' = 0.714 pF, Ra = 544 kOhm) turned the core's slow decay into an
+undershoot of about 0.5% of full scale. The shaper's input network is now made of copies of the core's
+feedback branches, from the same rhigh and cap_cmim units: four low-range copies (2 pF and nine rhigh units
+each) in the low range, one low and one high copy (6 pF and three units) in the high range. Copy 1 is always
+in; copies 2 to 4 and the high copy each have an NMOS series switch at both ends and, when parked, are held at
+`vrep` (a replica of the core's output level) at the `out` end and at `vref` at the `sum1` end, so that a
+parked copy carries no charge across a range change. The network feeds stage 1 four times the charge in the
+low range and once in the high range, whatever the shape of the core's decay, because both are built from the
+same distributed rhigh line. The high copy uses the 1 pF unit, not the core's 1.3% larger high-range unit,
+which brings the gain ratio to 4.008 at typical (`ratio` bench).
+
+Stage 1's feedback is Ca' = 0.38 pF (15.88 um unit) with Ra in a base and two segments, 0.5 um wide rppd.
+Its gain from `out` is 8 pF / 0.38 pF = 21. Its amplifier has nine tail fingers (180 uA) and mirror loads
+scaled with them (`doc/failures/shaper-stage1-offset.md`), and its bias gate is low-passed by one rhigh unit and
+4 pF (`doc/failures/shaper-tail-noise.md`). Stage 2 is the multiple-feedback low-pass with R1 = 46.6 kOhm and
+R2 = R3 = 80.6 kOhm (gain 1.73), and C1, C2 switched by the code with C1 / C2 = 3.48.
+
+| Setting (us) | pk0, pk1 | Ra (kOhm) | Ra Ca' (us) | C1 (pF) | C2 (pF) |
+|---|---|---|---|---|---|
+| 0.5 | 0, 0 | 493 | 0.19 | 4.27 | 1.23 |
+| 1 | 1, 0 | 1081 | 0.41 | 9.04 | 2.60 |
+| 1.5 | 0, 1 | 1731 | 0.66 | 16.02 | 4.60 |
+| 2 | 1, 1 | 2319 | 0.88 | 20.79 | 5.97 |
+
+The segments are not the plan's binary weights: the fixed delays (the core's rise, the amplifiers' and the
+buffer's poles) do not scale with the code, and the values were fitted so that every setting gives 1.0 V at
+full scale at typical (`doc/failures/shaper-peaking-segments.md`). Ra's segments are bypassed by
+transmission gates, whose on-resistance sits in series with hundreds of kOhm. C1's segments are switched at
+their `vss` end; C2's segments by wide NMOS switches at `sum2`, inside stage 2's loop. A parked segment of
+either is shorted across itself by a small hold switch, so that it neither loads its node nor floats
+(`doc/failures/shaper-parked-segments.md`). At 0.5 us the buffer's 2 pF shunt capacitors are switched out
+and shorted to the outputs.
+
+The network passes DC: the core's output sits 0.6 to 0.8 V below `vref_q`, and the current of the 26.5 MOhm
+network would lift stage 1 by Ra times that current. A replica of the core's output level (an NMOS of one input
+finger, 30/1 um, at the input device's current density, 12 uA) drives a matched rhigh path from `mid2` to
+`vrep` (2.51, 2.10 and 1.00 MOhm segments, switched at the `vrep` end with the code), which takes Ra / R1 times
+that current out of `mid2`, so `s` stays at `vref_q`. The mean differential baseline of 30 mismatch samples is
+-0.8, 0.0 and -2.8 mV at typical, slow and fast (`offset` bench of `signoff run signoff/channel.toml`, commit
+75b0eb3, extracted core), and the offset row holds.
 
 The shaper amplifiers' input pairs are 400/2 um (800 um² a side), twice the plan's minimum. With 400 um² the
 baseline offset reached -19.4 mV (mean minus 3 sigma of 30 samples) at the fast corner, because stage 2's
-offset reaches the output with a gain of 7.4. With 800 um² it is -15.4 mV
-(`signoff sim signoff/channel.toml offset --corner fast`, schematic).
+offset reaches the output with a gain of 7.4 (`signoff sim signoff/channel.toml offset --corner fast`,
+schematic, before the pole-zero network).
+
+### Area estimate
+
+The shaper is not drawn yet. Its units, counted from `cells/shaper.spice`, are 61 MIM units (14 in the network,
+Ca', 4 for the tail filter, 20 each in C1 and C2, and the two Miller capacitors), 30900 um² of plate or
+0.059 mm² at the core's 31 um array pitch, and 43 rhigh units (39 in the network, the tail filter and three
+short DC-path bars), 147 mm of 0.5 um bar. At the core's rhigh pitch (182.2 um bars, 0.98 um apart, rows
+184 um tall) the rhigh and rppd bars take about 0.15 mm². The transistors' gates add up to 3800 um², about
+0.015 mm² with their diffusion and spacing. The shaper thus needs about 0.23 mm² of units, and some 0.3 mm²
+with its wiring and guard rings, about one and a half times the drawn core (0.22 mm²). This is an estimate
+from the netlist and the core's pitches, not a drawing.
 
 ## Charge amplifier
 
@@ -66,8 +111,11 @@ schematic's 0.5 pF estimate, mostly the input array's gate straps; the ENC rows 
 The buffer's closed-loop bandwidth is 1.2 MHz at typical rather than the 1.6 MHz of its RC pole
 (`tb/blocks/out_buffer.sp`, schematic). We traded the
 last 0.4 MHz for lower amplifier noise (`doc/failures/buffer-noise.md`), which adds 15 to 40 ns to the peaking
-time. The common-mode loop senses the outputs outside the amplifier core, so that the stability bench can break
-it at the core's outputs.
+time. At the 0.5 us setting NMOS switches in series with the two 2 pF shunt capacitors open, as the plan's
+review asked (its row 21), and hold switches driven by the buffer's own inverters short the parked capacitors
+to their outputs; the differential loop then keeps 72 degrees at typical and 69 at the fast corner
+(`stability`, pm_buffer_dm_050_deg, sign-off run of commit 75b0eb3). The common-mode loop senses the outputs
+outside the amplifier core, so that the stability bench can break it at the core's outputs.
 
 `vref` comes from a 20-unit rppd divider through an NMOS follower whose gate is lifted by a matched diode at
 the tap, so the follower's Vgs cancels and `vref` sits within 5 mV of 0.45 vdd from 3.0 to 3.6 V. `vref_q`
@@ -78,17 +126,25 @@ MIM for these two filters, which the plan did not count.
 
 ## Supply current
 
-At 3.3 V and typical the channel draws 3.16 mA from `vdd` plus the 20 uA bias input, 10.5 mW against the
-14 mW limit (`signoff sim signoff/channel.toml power --corner tt`). The charge amplifier takes 2.23 mA, the
-shaper 0.44 mA, the buffer 0.34 mA and the bias block 0.15 mA (block benches).
+At 3.3 V and typical the channel takes 10.95 mW from the supply and the bias input, against the
+specification's 14 mW and the plan's 11.5 mW for the pole-zero shaper (`power` bench of `signoff run
+signoff/channel.toml`, commit 75b0eb3). Before the pole-zero shaper it took 10.5 mW, of which the charge
+amplifier drew 2.23 mA, the shaper 0.44 mA, the buffer 0.34 mA and the bias block 0.15 mA (block benches of
+that shaper). The 0.45 mW more are stage 1's tail, 180 uA where it was 60 uA, and the replica's 12 uA, as
+designed; the block benches were not rerun for a new split.
 
 ## Simulation aids
 
-Every bench runs with `rshunt=1e13` and `pivrel=1e-2`, and the bench fixture includes `tb/nodeset.spice`, a
-first guess for every node of the channel as a line in `vdd` fitted to the three corners (`make nodeset`).
-With those guesses Newton converges at once in every run of the sign-off; gmin stepping, which opens the charge
-amplifier's 100 MOhm loop, is never reached (`doc/failures/channel-operating-point.md`). The guesses carry the
-extracted core's net names, so they must be made again after any change of the drawing. The 1e13 ohm shunts
+Every bench runs with `rshunt=1e13` and `pivrel=1e-2`, and the bench fixture includes `tb/nodeset.spice`,
+first guesses as lines in `vdd` fitted to the three corners (`make nodeset`). They cover the nets that keep their
+names at a redraw: the channel's own nets, the nets labelled in a drawn block's top cell and every net that
+carries its schematic name, 136 of them. A net that the extraction names by its position gets no guess, and
+neither do the six nets that the static pins move by 0.1 V or more (the switched segments' inner plates, the
+DC path's switched taps and the buffer's hold nodes). A deck that ramps the supply from zero sets `ramp = 1`,
+which makes every guess 0 V. With those guesses Newton converges at once in all 181 ngspice runs of the
+sign-off, faults included; gmin stepping, which opens the charge amplifier's 100 MOhm loop, is never reached
+(`make convergence RUNS=build/signoff/channel` after `signoff run signoff/channel.toml` of commit 75b0eb3;
+`doc/failures/channel-operating-point.md`). The 1e13 ohm shunts
 move the baseline by about 0.04 mV (two offset samples rerun by hand from the sign-off decks with and without
 them, schematic). Every deck also sets `optran` so that, should Newton iteration and gmin and source stepping
 all fail, ngspice's transient operating point runs for 20 ms instead of its default 10 us, long enough for the
@@ -107,29 +163,35 @@ with "no data saved".
 ## Verilog-A model
 
 `model/channel.va` is the channel as a chain of linear stages. The charge amplifier is one pole with open-loop
-gain a0 and unity-gain frequency f_unity, closed by cf and rf of the selected range; the test pulse injects
-through c_inject when `cal_on` is set. The shaper is the CR stage (gain_cr, tau_cr) followed by its
-amplifier's closed loop as a second-order section, then the two-pole stage (gain_lp, tau_lp, q_lp) and one pole
-for its amplifier. The buffer is a second-order section with gain 2. `range_high` and `cal_on` are parameters,
-because the pins are static.
+gain a0 and unity-gain frequency f_unity, closed by cf and rf of the selected range, with a share of its step
+that settles with its own time constant (the loaded output's slow part); the test pulse injects through
+c_inject when `cal_on` is set. Stage 1 of the shaper takes the network's current k (cf d/dt + 1/rf) times the
+core's output, so its zero sits on the core's own feedback pole and the tail cancels, as the replica network
+does on chip; only gain_cr = k cf / Ca' is fitted in each range. Ra Ca' (tau_cr), Ra's lag from its body
+capacitance (tau_ra) and stage 1's amplifier follow, then the two-pole stage (gain_lp, tau_lp, q_lp) with its
+amplifier's pole, and the buffer as a second-order section with gain 2, whose poles change at 0.5 us where the
+shunt capacitors leave. `range_high`, `cal_on`, `pk0` and `pk1` are parameters, because the pins are static;
+each peaking setting has its own time constants.
 
 The model bench (`model/bench.py`, run by `signoff run` at every corner) fits every parameter from block runs
 on the extracted core, never from the channel's output pulse:
 
 | Run | Parameters |
 |---|---|
-| 50 fC step of the core with the shaper as its load, low range at 150 and 300 pF, high range at 150 pF | a0 from the gain at the two detector capacitances, cf of each range from its gain, f_unity from the low range's rise |
+| 50 fC step of the core with the shaper as its load, low range at 150 and 300 pF, high range at 150 pF | a0 from the gain at the two detector capacitances, cf of each range from its gain, f_unity and the settling share from the rise |
 | 125 us of the same step in each range | rf of each range, from the decay between 20 and 120 us |
 | 50 mV test pulse in the low range | c_inject, against the detector's step |
-| AC of the shaper with the buffer as its load, 1 kHz to 30 MHz | the CR stage from `stage1 / out`, the two-pole stage from `s / stage1`, fitted from 3 kHz to 5 MHz |
-| AC of the buffer with its output load | the buffer's gain and poles, its operating point for out_cm |
+| AC of the shaper with the buffer as its load, 1 kHz to 30 MHz, both ranges and every setting | stage 1 from `stage1 / out`, the two-pole stage from `s / stage1` |
+| AC of the buffer with its output load, shunt capacitors in and out | the buffer's gain and poles, its operating point for out_cm |
 
-The model then runs the 50 fC pulse in each range beside the transistor channel. Its peak is 0.30 to 1.03%
-from the transistors' over the three corners and both ranges (`signoff sim signoff/channel.toml model --corner
-tt,slow,fast`), against the specification's 3%. The model peaks 7 to 20 ns early, mostly because the
-amplifier's rise has a slow tail that one pole does not follow. The first attempts at this extraction, and
-why they failed, are in `doc/failures/model-extraction.md`.
+The model then runs the 50 fC pulse in each range at every setting beside the transistor channel. At 1 us its
+peak is 0.01 to 0.42% from the transistors' over the three corners and both ranges, and at the other settings
+at most 0.40% (`model` bench of `signoff run signoff/channel.toml`, commit 75b0eb3, extracted core), against the
+specification's 3%. The first attempts at this extraction, and why they failed, are in
+`doc/failures/model-extraction.md`.
 
-The model has no clipping, no noise and no offset. The records that run on it (`make model-linearity`,
-`make model-calibration`, `make model-rate`) are only valid inside the transistors' linear range, which the
-twice-full-scale run found to reach at least twice full scale at typical and slow.
+The model has no clipping, no noise and no offset, and its lumped rf does not follow the rhigh line's delayed
+discharge, which the network on chip cancels exactly and the model cancels by construction. The records that
+run on it (`make model-linearity`, `make model-calibration`, `make model-rate`) are only valid inside the
+transistors' linear range, which the twice-full-scale run found to reach at least twice full scale at typical
+and slow.

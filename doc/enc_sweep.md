@@ -12,14 +12,14 @@ bench does at 150 pF. Each corner keeps its own peaking time.
 
 | Cdet (pF) | low, tt | low, slow | low, fast | high, tt | high, slow | high, fast |
 |---|---|---|---|---|---|---|
-| 0 | 347 | 304 | 387 | 1125 | 1011 | 1216 |
-| 50 | 498 | 423 | 581 | 1188 | 1059 | 1300 |
-| 100 | 724 | 604 | 862 | 1308 | 1150 | 1458 |
-| 150 | 974 | 806 | 1166 | 1469 | 1274 | 1669 |
-| 200 | 1231 | 1017 | 1478 | 1661 | 1423 | 1914 |
-| 250 | 1492 | 1231 | 1792 | 1873 | 1590 | 2182 |
-| 300 | 1753 | 1446 | 2105 | 2098 | 1770 | 2465 |
-| slope from 250 to 300 pF (e/pF) | 5.23 | 4.31 | 6.27 | 4.52 | 3.59 | 5.66 |
+| 0 | 326 | 284 | 367 | 982 | 884 | 1065 |
+| 50 | 484 | 408 | 568 | 1055 | 939 | 1162 |
+| 100 | 715 | 594 | 854 | 1188 | 1040 | 1337 |
+| 150 | 967 | 799 | 1162 | 1364 | 1176 | 1565 |
+| 200 | 1227 | 1011 | 1476 | 1568 | 1336 | 1824 |
+| 250 | 1489 | 1226 | 1791 | 1791 | 1513 | 2104 |
+| 300 | 1752 | 1443 | 2106 | 2026 | 1700 | 2394 |
+| slope from 250 to 300 pF (e/pF) | 5.26 | 4.33 | 6.30 | 4.70 | 3.75 | 5.79 |
 
 The figures come from the extracted core and were made by `make enc-sweep`, which runs `signoff sim tb/records.toml enc_sweep --corner tt,slow,fast --out build/records/enc_sweep`.
 Only the three sign-off corners were run, without mismatch.

@@ -5,8 +5,8 @@ Made by `make model-calibration` (`python3 -m model.records calibration doc/mode
 | Corner | Range | Charge per test-pulse volt (fC/mV) | Nonlinearity of the scan (%) |
 |---|---|---|---|
 | tt | low | 1.0032 | 0.00041 |
-| tt | high | 1.0032 | 0.00028 |
-| slow | low | 1.1014 | 0.00042 |
-| slow | high | 1.1014 | 0.00026 |
-| fast | low | 0.9038 | 0.00023 |
-| fast | high | 0.9038 | 0.00035 |
+| tt | high | 1.0032 | 0.00027 |
+| slow | low | 1.1026 | 0.00021 |
+| slow | high | 1.1026 | 0.00027 |
+| fast | low | 0.9038 | 0.00036 |
+| fast | high | 0.9038 | 0.00095 |

@@ -30,3 +30,17 @@ no setting needs a fraction of a unit.
 
 Figures are from `signoff sim signoff/channel.toml settings transfer --corner tt,slow,fast`, shaper schematic
 and extracted core.
+
+## The crossings
+
+At the crossing of slow transistors, -40 C and 3.0 V with best-case passives (`cold_fast_passives`) the high
+range peaks at 0.373 us at the 0.5 us setting and at 1.498 us at 2 us, under the rows' 0.375 and 1.5 us; every
+sign-off corner and the four other crossings hold them (`make crossings`, extracted core). The spread over the
+crossings, 0.373 to 0.561 us and 1.498 to 2.291 us in the high range, fits inside each band, so the settings
+are off centre rather than too wide. They cannot be centred with the present segments: every element is a base
+plus two segments, so each time constant at 2 us is the sum of those at 1 and 1.5 us less that at 0.5 us, and
+lengthening 0.5 and 2 us together needs 1 or 1.5 us lengthened too. Both are close to their upper bounds at
+`hot_low_supply_slow_passives` (1.223 us against 1.25 at 1 us, 1.826 against 1.875 at 1.5 us). A way out is a
+term that no sum of segments gives, for instance keeping one of the buffer's two shunt units in at 0.5 us, which
+lengthens that setting alone, with Ra's base raised to restore its full scale. Not tried yet; the misses are
+listed in `signoff/pending` as `crossing_peaking_high`.
