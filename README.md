@@ -85,8 +85,9 @@ transistors cold at 3.0 V with fast passives): the high range peaks at 0.373 us 
 1.498 us at 2 us, under 0.375 and 1.5 us; `signoff/pending` lists it as `crossing_peaking_high`.
 
 The drawn core has its own configuration, `signoff/csa.toml`. It passes the kit's KLayout DRC deck and LVS,
-and its one locked row, the gain ratio of the core alone through the injection capacitor, reads 4.015 to
-4.024 over the three corners on the extracted core (`signoff run signoff/csa.toml`, which ends SIGNOFF PASS). Its extraction has 5.17 fF between `in` and `out`, 1.12 pF from `in` to every
+and its one locked row, the gain ratio of the core alone through the injection capacitor with the pole-zero
+network's 8 pF as its load, reads 4.014 to 4.021 over the three corners on the extracted core (`signoff run
+signoff/csa.toml` of commit f4ccdf2, which ends SIGNOFF PASS). Its extraction has 5.17 fF between `in` and `out`, 1.12 pF from `in` to every
 other net and 0.42 pF on `out` (`parasitics` bench), against the plan's budgets of 5 fF, 2 pF and 0.5 pF; the
 5 fF is missed by the two low-range capacitor units' own edge capacitance (`doc/design_notes.md`). The picture
 of the core is `doc/csa_layout.png`. The shaper, buffer and bias are not drawn yet; the shaper's area is
@@ -145,9 +146,10 @@ and prints `signoff/pending`. CI runs `bash .ci/run`, which installs what is mis
 | `make enc-sweep`, `make recovery` | ENC against detector capacitance and the recovery after 10 times full scale, on the extracted core at the three corners, into `doc/enc_sweep.md` and `doc/recovery.md` |
 | `make plots` | the datasheet's curves in `doc/*.png`, from the last `signoff run signoff/channel.toml` and the ENC sweep |
 
-A whole `bash .ci/run` took 1123 and 1228 s of wall time on 8 cores over two runs in a clean clone with an
-empty HOME; the channel's sign-off run on the extracted core is most of it (775 to 900 s for its rows, the
-model bench among them, and 250 to 268 s for its two faults).
+A whole `bash .ci/run` of commit f4ccdf2 took 656 s of wall time on 8 cores in a clean clone with an empty
+HOME; the channel's sign-off run on the extracted core is most of it (492 s for its rows, the model bench among
+them, and 102 s for its two faults). It ended SIGNOFF PASS for both configurations, and all 181 ngspice runs of
+the channel's sign-off found their operating point by Newton iteration alone.
 
 ## Tools
 

@@ -114,8 +114,8 @@ The feedback decays with 291 and 229 times the peaking time in the low and high 
 151 times at the fast corner (`transfer` bench). The charge amplifier keeps 105 and 78 degrees of phase margin
 with the shaper's network as its load, and at least 65.9 and 47.1 degrees with `in` open (`stability`, which
 prints the latter without a row). The core alone has its own configuration, `signoff/csa.toml`, which runs the
-kit's KLayout DRC, LVS, and the gain ratio through the injection capacitor on the extracted core (4.015 to
-4.024). The five crossings of the corners (`doc/crossings.md`, extracted core) hold every locked row.
+kit's KLayout DRC, LVS, and the gain ratio through the injection capacitor on the extracted core (4.014 to
+4.021, `signoff run signoff/csa.toml` of commit f4ccdf2). The five crossings of the corners (`doc/crossings.md`, extracted core) hold every locked row.
 
 ## Peaking settings
 

@@ -144,7 +144,10 @@ DC path's switched taps and the buffer's hold nodes). A deck that ramps the supp
 which makes every guess 0 V. With those guesses Newton converges at once in all 181 ngspice runs of the
 sign-off, faults included; gmin stepping, which opens the charge amplifier's 100 MOhm loop, is never reached
 (`make convergence RUNS=build/signoff/channel` after `signoff run signoff/channel.toml` of commit 75b0eb3;
-`doc/failures/channel-operating-point.md`). The 1e13 ohm shunts
+`doc/failures/channel-operating-point.md`). The core's own ratio bench (`signoff/csa.toml`) places the core as
+`xdut.xcsa`, as the channel does, and takes the core's guesses from `tb/nodeset_csa.spice`, which `make nodeset`
+writes beside the channel's; its runs at tt, slow and fast then converge by Newton iteration alone too
+(`signoff sim signoff/csa.toml ratio --corner tt,slow,fast`, extracted core). The 1e13 ohm shunts
 move the baseline by about 0.04 mV (two offset samples rerun by hand from the sign-off decks with and without
 them, schematic). Every deck also sets `optran` so that, should Newton iteration and gmin and source stepping
 all fail, ngspice's transient operating point runs for 20 ms instead of its default 10 us, long enough for the
