@@ -15,19 +15,19 @@ designer who places it: ports, operating conditions, results at each corner and 
 the curves.
 
 ```
-            range     cal   tp             range  pk0  pk1
-              |        |    |                 |    |    |
-          +---+--------+----+---+        +----+----+----+----+
-  in o----+ csa_feedback        |        | shaper            |
-          | 2C/R  (+6C/R/3)  Ci |        | pole-zero network |
-          +---+-----------------+        | (copies of the    |
-              |                          |  feedback), CR,   |
-          +---+------+      out          |  RC² with code    |  s  +------------+
-  in o----+ csa_amp  +------------------>+                   +---->+ out_buffer +==> outp, outn
-          +----------+                   +---------+---------+     +-----+------+
-                 ^                                 ^ vref_q           ^ vref, pk0, pk1
-                 +---------------------------------+------------------+
-                                       bias  <-- ibias (20 uA)
+            range     cal   tp
+              |        |    |
+          +---+--------+----+---+
+  in o----+ csa_feedback        +--------+            range, pk0, pk1
+          | 2C/R  (+6C/R/3)  Ci |        |                   |
+          +---+-----------------+        |         +---------+---------+
+              |                          |  out    | shaper: pole-zero |  s  +------------+
+          +---+------+                   +-------->+ network, CR, RC²  +---->+ out_buffer +==> outp, outn
+  in o----+ csa_amp  +-------------------+         +---------+---------+     +-----+------+
+          +----------+                                       ^ vref_q            ^ vref, pk0, pk1
+                 ^                                           |                   |
+                 +-------------------------------------------+-------------------+
+                                         bias  <-- ibias (20 uA)
 ```
 
 ## Results
@@ -62,7 +62,8 @@ seeds of that run.
 | Deepest excursion below the baseline from 5 us to 1 ms after full scale, low / high range (mV) | at most 1 (own row) | 0 / 0 | 0 / 0 | 0 / 0 |
 
 The other peaking settings have the project's own rows in the same run: peaking time within 25% of the
-setting, and full scale within 5% of 1.0 V at typical and 15% at every corner. All are met.
+setting, and full scale within 5% of 1.0 V at typical and 15% at every corner. All are met at the three
+corners; the power is also within the plan's 11.5 mW for this shaper.
 
 | Setting | Peaking time, low / high range (us), tt; slow to fast | Full scale, low / high range (V), tt; slow to fast |
 |---|---|---|

@@ -9,19 +9,19 @@ differential buffer follow. A 1 pF capacitor behind the `cal` switch injects a t
 Every device is a thick-oxide sg13_hv transistor or a kit resistor or capacitor.
 
 ```
-            range     cal   tp             range  pk0  pk1
-              |        |    |                 |    |    |
-          +---+--------+----+---+        +----+----+----+----+
-  in o----+ csa_feedback        |        | shaper            |
-          | 2C/R  (+6C/R/3)  Ci |        | pole-zero network |
-          +---+-----------------+        | (copies of the    |
-              |                          |  feedback), CR,   |
-          +---+------+      out          |  RC² with code    |  s  +------------+
-  in o----+ csa_amp  +------------------>+                   +---->+ out_buffer +==> outp, outn
-          +----------+                   +---------+---------+     +-----+------+
-                 ^                                 ^ vref_q           ^ vref, pk0, pk1
-                 +---------------------------------+------------------+
-                                       bias  <-- ibias (20 uA)
+            range     cal   tp
+              |        |    |
+          +---+--------+----+---+
+  in o----+ csa_feedback        +--------+            range, pk0, pk1
+          | 2C/R  (+6C/R/3)  Ci |        |                   |
+          +---+-----------------+        |         +---------+---------+
+              |                          |  out    | shaper: pole-zero |  s  +------------+
+          +---+------+                   +-------->+ network, CR, RC²  +---->+ out_buffer +==> outp, outn
+  in o----+ csa_amp  +-------------------+         +---------+---------+     +-----+------+
+          +----------+                                       ^ vref_q            ^ vref, pk0, pk1
+                 ^                                           |                   |
+                 +-------------------------------------------+-------------------+
+                                         bias  <-- ibias (20 uA)
 ```
 
 ## Design
@@ -147,11 +147,13 @@ peaks at 0.373 us at the 0.5 us setting and at 1.498 us at 2 us, just under 0.37
 (`doc/crossings.md`); it is an open item. The specification asks
 that the feedback decay with at least 100 times the peaking time. That holds at every setting at typical and
 slow, and at 0.5 and 1 us at the fast corner; at the fast corner it does not hold at 1.5 us in the low range
-(98.7) and at 2 us in either range (78.4 and 79.9). The locked rows are judged at 1 us only.
+(98.7) and at 2 us in either range (78.4 and 79.9). At the crossings of the corners it also falls under 100
+at 2 us with slow transistors and fast passives at 3.3 V and 27 C (99.5 and 94.5, `doc/crossings.md`). The
+locked rows are judged at 1 us only.
 
 The ENC grows as the peaking time shortens, through the input device's series noise. At 0.5 us the high range
-reads 1769 e at typical and 2060 e at the fast corner, over the 1800 e that the specification sets for the
-1 us channel; the low range stays under it at every corner and setting. At 1.5 and 2 us both ranges are
+reads 1769 e at typical, 2% under the 1800 e that the specification sets for the 1 us channel, and 2060 e at
+the fast corner, over it; the low range stays under it at every corner and setting. At 1.5 and 2 us both ranges are
 quieter than at 1 us.
 
 ## Pulse shape
