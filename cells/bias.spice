@@ -58,7 +58,26 @@ Xshift_sink_cascode tap ibias shift_sink vss sg13_hv_nmos w=2u l=2u
 * gate low-pass, 1.6 kHz
 Xgate_filter1 shifted gate_filter vss rhigh w=1u l=1691u ; 2.5 MOhm
 Xgate_filter2 gate_filter gate vss rhigh w=1u l=1691u ; 2.5 MOhm
-Xgate_cap gate vss cap_cmim w=115.5u l=115.5u ; 20 pF
+Xgate_cap1 gate vss cap_cmim w=25.77u l=25.77u ; 20 pF as 1 pF units, each under the MIM area limit
+Xgate_cap2 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap3 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap4 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap5 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap6 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap7 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap8 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap9 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap10 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap11 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap12 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap13 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap14 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap15 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap16 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap17 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap18 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap19 gate vss cap_cmim w=25.77u l=25.77u
+Xgate_cap20 gate vss cap_cmim w=25.77u l=25.77u
 
 * follower, 110 uA
 Xfollower vdd gate vref vss sg13_hv_nmos w=550u l=1u ng=55 ; 370 ohm output
@@ -71,5 +90,83 @@ Xquiet1 vref quiet1 vss rhigh w=0.5u l=925u ; 3 MOhm
 Xquiet2 quiet1 quiet2 vss rhigh w=0.5u l=925u
 Xquiet3 quiet2 quiet3 vss rhigh w=0.5u l=925u
 Xquiet4 quiet3 vref_q vss rhigh w=0.5u l=925u
-Xquiet_cap vref_q vss cap_cmim w=230u l=230u ; 79 pF, pole near 170 Hz, above 100 Hz at the slow corner
+Xquiet_cap1 vref_q vss cap_cmim w=25.77u l=25.77u ; 79 pF as 1 pF units, pole near 170 Hz, above 100 Hz at the slow corner
+Xquiet_cap2 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap3 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap4 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap5 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap6 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap7 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap8 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap9 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap10 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap11 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap12 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap13 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap14 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap15 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap16 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap17 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap18 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap19 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap20 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap21 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap22 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap23 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap24 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap25 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap26 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap27 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap28 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap29 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap30 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap31 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap32 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap33 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap34 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap35 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap36 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap37 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap38 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap39 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap40 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap41 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap42 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap43 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap44 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap45 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap46 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap47 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap48 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap49 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap50 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap51 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap52 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap53 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap54 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap55 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap56 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap57 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap58 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap59 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap60 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap61 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap62 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap63 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap64 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap65 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap66 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap67 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap68 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap69 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap70 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap71 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap72 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap73 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap74 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap75 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap76 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap77 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap78 vref_q vss cap_cmim w=25.77u l=25.77u
+Xquiet_cap79 vref_q vss cap_cmim w=25.77u l=25.77u
 .ends bias

@@ -17,8 +17,18 @@ Xsinkn outn bn vss vss sg13_hv_nmos w=25u l=2u ng=5 ; 100 uA, 5 times the bias d
 * Miller compensation
 Xzerop first_p millerp vss rppd w=1u l=11.5u ; 3 kOhm, zero onto the output pole
 Xzeron first_n millern vss rppd w=1u l=11.5u ; 3 kOhm, zero onto the output pole
-Xmillerp millerp outp cap_cmim w=63u l=63u ; 6 pF, loop crossover near 5 MHz limits the amplifier's noise band
-Xmillern millern outn cap_cmim w=63u l=63u ; 6 pF, loop crossover near 5 MHz limits the amplifier's noise band
+Xmillerp1 millerp outp cap_cmim w=25.77u l=25.77u ; 6 pF as 1 pF units, loop crossover near 5 MHz limits the amplifier's noise band
+Xmillerp2 millerp outp cap_cmim w=25.77u l=25.77u
+Xmillerp3 millerp outp cap_cmim w=25.77u l=25.77u
+Xmillerp4 millerp outp cap_cmim w=25.77u l=25.77u
+Xmillerp5 millerp outp cap_cmim w=25.77u l=25.77u
+Xmillerp6 millerp outp cap_cmim w=25.77u l=25.77u
+Xmillern1 millern outn cap_cmim w=25.77u l=25.77u ; 6 pF as 1 pF units, loop crossover near 5 MHz limits the amplifier's noise band
+Xmillern2 millern outn cap_cmim w=25.77u l=25.77u
+Xmillern3 millern outn cap_cmim w=25.77u l=25.77u
+Xmillern4 millern outn cap_cmim w=25.77u l=25.77u
+Xmillern5 millern outn cap_cmim w=25.77u l=25.77u
+Xmillern6 millern outn cap_cmim w=25.77u l=25.77u
 .ends buffer_amp
 
 * output common-mode sense and error amplifier

@@ -2,8 +2,8 @@
 
 This IP is one channel of a multichannel readout chip for ionization detectors. A continuous-reset charge
 amplifier integrates the detector charge on a cap_cmim feedback capacitor, discharged by an rhigh resistor
-with a time constant of about 290 us (low range) and 220 us (high range) at typical (`transfer` bench,
-extracted core). A range pin adds a matched second feedback branch, so the same channel covers 0 to 100 fC or
+with a time constant of about 290 us (low range) and 220 us (high range) at typical (`transfer` bench of the
+sign-off run in Results, extracted core). A range pin adds a matched second feedback branch, so the same channel covers 0 to 100 fC or
 0 to 400 fC with a gain ratio of 4.
 A pole-zero-cancelled CR-RC² shaper and a differential buffer follow, and full scale in either range gives a
 1.0 V differential peak. The shaper's input network is built of copies of the charge amplifier's feedback

@@ -29,7 +29,8 @@ Every device is a thick-oxide sg13_hv transistor or a kit resistor or capacitor.
 The charge amplifier (`csa`) is a folded-cascode NMOS-input amplifier, 16 instances of 300/1 um at the input,
 with 2 pF of feedback and 9 rhigh units of 11.8 MOhm in the low range. The high range adds 6 pF and 3 rhigh units
 through an NMOS series switch. Both branches are built from the same rhigh unit, and their outputs decay with
-291 us (low range) and 224 us (high range) at typical (`transfer` bench). In
+291 us (low range) and 224 us (high range) at typical (`transfer` bench of the sign-off run in Results,
+extracted core). In
 the low range a shunt switch holds the high branch's inner node at `out`, so a range change does not kick the
 input. The injection capacitor loads `in` by 1 pF whether `cal` is high or low.
 

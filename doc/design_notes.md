@@ -15,7 +15,8 @@ in; copies 2 to 4 and the high copy each have an NMOS series switch at both ends
 parked copy carries no charge across a range change. The network feeds stage 1 four times the charge in the
 low range and once in the high range, whatever the shape of the core's decay, because both are built from the
 same distributed rhigh line. The high copy uses the 1 pF unit, not the core's 1.3% larger high-range unit,
-which brings the gain ratio to 4.008 at typical (`ratio` bench).
+which brings the gain ratio to 4.008 at typical (`ratio` bench of `signoff run signoff/channel.toml`, commit
+75b0eb3, extracted core).
 
 Stage 1's feedback is Ca' = 0.38 pF (15.88 um unit) with Ra in a base and two segments, 0.5 um wide rppd.
 Its gain from `out` is 8 pF / 0.38 pF = 21. Its amplifier has nine tail fingers (180 uA) and mirror loads
@@ -71,7 +72,7 @@ instance, so one instance of 4800 um overstates the gate-resistance noise that a
 filtered sink gate, because a filtered high-impedance cascode gate coupled the output step back into `in`
 (`doc/failures/csa-cascode-gate-coupling.md`). The source's 300 ohm degeneration puts `ibp` about 2 V below
 `vdd`, so the bias block's sink must work down to 0.8 V at the slow corner (`tb/blocks/csa.sp`, schematic).
-The open-loop gain is 98.4 dB in the low range and 97.6 dB in the high range at typical (same bench). No capacitor on `out` was needed
+The open-loop gain is 98.5 dB in the low range and 97.8 dB in the high range at typical (same bench, `make blocks`). No capacitor on `out` was needed
 for stability with `in` open.
 
 ## Feedback time constant and gain ratio
@@ -118,11 +119,13 @@ to their outputs; the differential loop then keeps 72 degrees at typical and 69 
 outside the amplifier core, so that the stability bench can break it at the core's outputs.
 
 `vref` comes from a 20-unit rppd divider through an NMOS follower whose gate is lifted by a matched diode at
-the tap, so the follower's Vgs cancels and `vref` sits within 5 mV of 0.45 vdd from 3.0 to 3.6 V. `vref_q`
-is 12 MOhm of rhigh with 79 pF, a pole of 167 Hz at typical (both from `tb/blocks/bias.sp`, schematic). Its noise is 1.5 nV/rtHz at 50 kHz at typical but 2.25 nV/rtHz at
+the tap, so the follower's Vgs cancels and `vref` sits within 5.2 mV of 0.45 vdd from 3.0 to 3.6 V. `vref_q`
+is 12 MOhm of rhigh with 79 pF, a pole of 168 Hz at typical (both from `tb/blocks/bias.sp`, schematic, `make blocks`). Its noise is 1.5 nV/rtHz at 50 kHz at typical but 2.25 nV/rtHz at
 the fast corner, over the plan's 2 nV/rtHz (`tb/blocks/bias.sp`, schematic); the bias block's whole share of
-the ENC is 259 e in the high range at the fast corner (`noise` bench). The bias block holds about 0.1 mm² of
-MIM for these two filters, which the plan did not count.
+the ENC is 268 e in the high range at the fast corner (`noise` bench of the sign-off run of commit 75b0eb3,
+extracted core). The bias block holds about 0.1 mm² of MIM for these two filters, which the plan did not count.
+Both filter capacitors and the buffer's 6 pF Miller capacitors are arrays of the 1 pF unit, so that the blocks
+can be drawn (`doc/failures/bias-buffer-capacitor-units.md`).
 
 ## Supply current
 
