@@ -38,7 +38,12 @@ capacitors, 3.0 V, -40 C) and fast (ff with best-case passives, 3.6 V, 85 C). Ev
 1 us setting. Every transistor figure comes from the extracted core: the charge amplifier and its feedback
 (`csa`) are simulated from their drawn layout with its wiring capacitance, the shaper, buffer and bias from
 their schematics. The model row compares the Verilog-A model with that channel. Mismatch rows use the fixed
-seeds of that run.
+seeds of that run. The later commit f7aefa8 builds the bias block's two filter capacitors and the buffer's
+Miller capacitors from 1 pF units; its sign-off run in CI (SIGNOFF PASS) gives the same figures to the digits
+shown, except the offset (-9.1 to 6.9, -7.8 to 7.1 and -11.6 to 5.7 mV), the start-up at typical (5.8 ms),
+the high range's ENC at the fast corner (1564 e), the model rows at the slow corner (0.02 / 0.02%), the baseline rows (at most 0.013 mV, at the fast corner),
+the gain ratio under mismatch at the fast corner (3.985 to 3.989), the low range's nonlinearity at the slow
+corner (0.010%) and the buffer's differential phase margin at the slow corner (113 degrees).
 
 | Figure | Limit | Typical | Slow | Fast |
 |---|---|---|---|---|
@@ -88,7 +93,7 @@ transistors cold at 3.0 V with fast passives): the high range peaks at 0.373 us 
 The drawn core has its own configuration, `signoff/csa.toml`. It passes the kit's KLayout DRC deck and LVS,
 and its one locked row, the gain ratio of the core alone through the injection capacitor with the pole-zero
 network's 8 pF as its load, reads 4.014 to 4.021 over the three corners on the extracted core (`signoff run
-signoff/csa.toml` of commit f4ccdf2, which ends SIGNOFF PASS). Its extraction has 5.17 fF between `in` and `out`, 1.12 pF from `in` to every
+signoff/csa.toml` of commits f4ccdf2 and f7aefa8 in CI, which end SIGNOFF PASS). Its extraction has 5.17 fF between `in` and `out`, 1.12 pF from `in` to every
 other net and 0.42 pF on `out` (`parasitics` bench), against the plan's budgets of 5 fF, 2 pF and 0.5 pF; the
 5 fF is missed by the two low-range capacitor units' own edge capacitance (`doc/design_notes.md`). The picture
 of the core is `doc/csa_layout.png`. The shaper, buffer and bias are not drawn yet; the shaper's area is
@@ -147,10 +152,10 @@ and prints `signoff/pending`. CI runs `bash .ci/run`, which installs what is mis
 | `make enc-sweep`, `make recovery` | ENC against detector capacitance and the recovery after 10 times full scale, on the extracted core at the three corners, into `doc/enc_sweep.md` and `doc/recovery.md` |
 | `make plots` | the datasheet's curves in `doc/*.png`, from the last `signoff run signoff/channel.toml` and the ENC sweep |
 
-A whole `bash .ci/run` of commit f4ccdf2 took 656 s of wall time on 8 cores in a clean clone with an empty
-HOME; the channel's sign-off run on the extracted core is most of it (492 s for its rows, the model bench among
-them, and 102 s for its two faults). It ended SIGNOFF PASS for both configurations, and all 181 ngspice runs of
-the channel's sign-off found their operating point by Newton iteration alone.
+A whole `bash .ci/run` of commit f7aefa8 took 595 s of wall time on 8 cores in a clean clone with an empty
+HOME (656 s for f4ccdf2); the channel's sign-off run on the extracted core is most of it (447 s for its rows,
+the model bench among them, and 93 s for its two faults). It ended SIGNOFF PASS for both configurations, and
+all 181 ngspice runs of the channel's sign-off found their operating point by Newton iteration alone.
 
 ## Tools
 

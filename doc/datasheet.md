@@ -88,7 +88,13 @@ All figures in this table come from one `signoff run signoff/channel.toml` of co
 SIGNOFF PASS with both planted faults caught, at its three corners: typical (tt, 3.3 V, 27 C), slow (ss with
 worst-case resistors and capacitors, 3.0 V, -40 C) and fast (ff with best-case passives, 3.6 V, 85 C), at the
 1 us setting (pk0 high, pk1 low). The source column says whether a figure comes from the transistor channel
-with its extracted core, or from the Verilog-A model compared with it.
+with its extracted core, or from the Verilog-A model compared with it. The later commit f7aefa8 builds the bias
+block's two filter capacitors and the buffer's Miller capacitors from 1 pF units; its sign-off run in CI (SIGNOFF
+PASS) gives the same figures to the digits shown, except the offset (-9.1 to 6.9, -7.8 to 7.1 and -11.6 to
+5.7 mV), the start-up at typical (5.8 ms), the high range's ENC at the fast corner (1564 e), the model rows at
+the slow corner (0.02 / 0.02%), the baseline rows (at most 0.013 mV, at the fast corner),
+the gain ratio under mismatch at the fast corner (3.985 to 3.989), the low range's nonlinearity at the slow
+corner (0.010%) and the buffer's differential phase margin at the slow corner (113 degrees).
 
 | Figure | Limit | Typical | Slow | Fast | Source |
 |---|---|---|---|---|---|
@@ -116,7 +122,7 @@ The feedback decays with 291 and 229 times the peaking time in the low and high 
 with the shaper's network as its load, and at least 65.9 and 47.1 degrees with `in` open (`stability`, which
 prints the latter without a row). The core alone has its own configuration, `signoff/csa.toml`, which runs the
 kit's KLayout DRC, LVS, and the gain ratio through the injection capacitor on the extracted core (4.014 to
-4.021, `signoff run signoff/csa.toml` of commit f4ccdf2). The five crossings of the corners (`doc/crossings.md`, extracted core) hold every locked row.
+4.021, `signoff run signoff/csa.toml` of commits f4ccdf2 and f7aefa8 in CI). The five crossings of the corners (`doc/crossings.md`, extracted core) hold every locked row.
 
 ## Peaking settings
 
