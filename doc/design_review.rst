@@ -202,3 +202,8 @@ which ended SIGNOFF PASS, unless a row names another run; the README has the cur
        limit at the fast corner. ``noise`` prints the network's share (229 e in the high range at typical,
        271 e fast) beside stage 1's and the DC path's. ENC at the other settings: ``make settings-noise``
        (datasheet).
+   * - 23
+     - The datasheet said a ``range`` change does not kick ``in`` and baseline rows bound rate shifts.
+     - low
+     - Withdrawn. The series switch injects into ``in``, and tails lift the baseline.
+     - No transistor bench switches ``range`` mid-run or runs pulse trains.

@@ -273,7 +273,7 @@ def write_rate():
                 shift, peak = results[corner, name, rate_hz]
                 print(f"| {corner} | {name} | {rate_hz / 1e3:g} | {shift * 1e3:.2f} | {peak:.4f} | {peak - shift:.4f} |")
     print("\n" + rate_goal(results) + " These are the model's figures: its network cancels its own lumped feedback pole "
-          "exactly, while the transistor channel's baseline rows bound what the chip's network leaves.")
+          "exactly, and the datasheet's section Rate says how the transistor channel's baseline differs.")
 
 
 RECORDS = {"linearity": write_linearity, "calibration": write_calibration, "rate": write_rate}

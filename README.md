@@ -121,7 +121,8 @@ crossing.
 | `vdd`, `vss` | supply | 3.0 to 3.6 V |
 
 The test pulse's rising edge must be slow (100 us or more), and `cal` is switched only while `tp` is at 0 V.
-`range`, `pk0` and `pk1` are static: they are set while no pulse is expected.
+`range`, `pk0` and `pk1` are static: they are set while no pulse is expected. A change of `range` throws the
+output past full scale, so it needs settling time before the next pulse.
 The benches load each output with 5 pF and the pair with 100 kOhm.
 
 ## Use

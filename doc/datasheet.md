@@ -31,8 +31,10 @@ with 2 pF of feedback and 9 rhigh units of 11.8 MOhm in the low range. The high 
 through an NMOS series switch. Both branches are built from the same rhigh unit, and their outputs decay with
 291 us (low range) and 224 us (high range) at typical (`transfer` bench of the sign-off run in Results,
 extracted core). In
-the low range a shunt switch holds the high branch's inner node at `out`, so a range change does not kick the
-input. The injection capacitor loads `in` by 1 pF whether `cal` is high or low.
+the low range a shunt switch holds the high branch's inner node at `out`, so the branch stores no charge. A
+change of `range` still injects the series switch's gate charge into `in` and throws the output past full
+scale, so a pulse is expected only after the output has settled. The injection capacitor loads `in` by 1 pF
+whether `cal` is high or low.
 
 The shaper's input network is built of copies of the charge amplifier's feedback branches, from the same units:
 four low-range copies in the low range, one low and one high copy in the high range, switched with `range`.
@@ -78,7 +80,7 @@ Every port of the core is labelled on metal in its top cell.
 | Bias current into `ibias` | 20 uA |
 | Detector capacitance | 150 pF nominal; the ENC is given from 0 to 300 pF |
 | Output load | 5 pF from each output to `vss`, 100 kOhm between the outputs |
-| `range`, `cal`, `pk0`, `pk1` | 0 V or `vdd`, changed only while no pulse is expected and `tp` is at 0 V |
+| `range`, `cal`, `pk0`, `pk1` | 0 V or `vdd`, changed only while no pulse is expected and `tp` is at 0 V; a change of `range` throws the output past full scale, so it needs settling time before the next pulse |
 | `tp` edges | falling edge 20 ns through 50 ohm injects the charge; the rising edge must take 100 us or more |
 | Charge polarity | electrons (current out of `in`) |
 
@@ -234,9 +236,10 @@ better must measure its injection capacitance. The scan's residuals from its lin
 
 ## Rate
 
-The pole-zero network makes each pulse unipolar and returns it to the baseline within a few peaking times, so
-the baseline does not move with the rate until the pulses overlap. The model's pulse trains at 1 us
-(`doc/model_rate.md`, `make model-rate`, half full scale; the baseline is read just before each pulse):
+The pole-zero network makes each pulse unipolar. In the model it returns each pulse to the baseline within a
+few peaking times, so the baseline does not move with the rate until the pulses overlap. The model's pulse
+trains at 1 us (`doc/model_rate.md`, `make model-rate`, half full scale; the baseline is read just before each
+pulse):
 
 | Rate (kHz) | Baseline shift, tt, low / high (mV) | Slow (mV) | Fast (mV) |
 |---|---|---|---|
@@ -245,12 +248,13 @@ the baseline does not move with the rate until the pulses overlap. The model's p
 | 100 | 0.23 / 0.06 | 0.18 / 0.04 | 0.34 / 0.08 |
 | 300 | 21.1 / 19.2 | 50.4 / 47.6 | 6.8 / 5.5 |
 
-The goal of under 5 mV at 100 kHz is met with a largest shift of 0.34 mV. At 300 kHz the next pulse arrives
-before the last has ended, the baseline before it sits up to 50 mV high at the slow corner, whose pulse is the
-longest, and the pulse's height above that level falls by 3% at typical and 9% at the slow corner. Those
-figures are from the model, whose network cancels its own lumped feedback pole exactly and which has no
-clipping; the transistor channel's baseline rows (0 mV below the baseline from 5 us to 1 ms after full scale)
-bound what the chip's network leaves.
+In the model, the goal of under 5 mV at 100 kHz is met with a largest shift of 0.34 mV. At 300 kHz the next
+pulse arrives before the last has ended, the baseline before it sits up to 50 mV high at the slow corner, whose
+pulse is the longest, and the pulse's height above that level falls by 3% at typical and 9% at the slow corner.
+Those figures are from the model, whose network cancels its own lumped feedback pole exactly and which has no
+clipping. The transistor channel leaves a small positive tail after each pulse that the model does not have and
+that the baseline rows, which judge only excursions below the baseline, do not see, so the chip's baseline at
+rate moves more than these figures.
 
 ## Recovery after an overload
 

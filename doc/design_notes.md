@@ -197,7 +197,8 @@ specification's 3%. The first attempts at this extraction, and why they failed, 
 `doc/failures/model-extraction.md`.
 
 The model has no clipping, no noise and no offset, and its lumped rf does not follow the rhigh line's delayed
-discharge, which the network on chip cancels exactly and the model cancels by construction. The records that
+discharge, which the network on chip is built to cancel and the model cancels by construction (the datasheet's
+section Rate says what the transistor channel leaves after a pulse). The records that
 run on it (`make model-linearity`, `make model-calibration`, `make model-rate`) are only valid inside the
 transistors' linear range, which the twice-full-scale run found to reach at least twice full scale at typical
 and slow.

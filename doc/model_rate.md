@@ -41,4 +41,4 @@ Made by `make model-rate` (`python3 -m model.records rate doc/model_rate.md`), o
 | fast | high | 100 | 0.08 | 0.5552 | 0.5552 |
 | fast | high | 300 | 5.47 | 0.5561 | 0.5506 |
 
-The goal, a baseline shift under 5 mV at 100 kHz, is met: the largest shift there is 0.34 mV (low range at fast). These are the model's figures: its network cancels its own lumped feedback pole exactly, while the transistor channel's baseline rows bound what the chip's network leaves.
+The goal, a baseline shift under 5 mV at 100 kHz, is met: the largest shift there is 0.34 mV (low range at fast). These are the model's figures: its network cancels its own lumped feedback pole exactly, and the datasheet's section Rate says how the transistor channel's baseline differs.
