@@ -104,8 +104,8 @@ runs of the extracted core at the same corner and then compares the model's 50 f
 channel's, at 1 us for the rows and at the other settings too (at most 0.40% there). Both planted circuit
 faults (nine rhigh units in the pole-zero network's high copy, which must fail the high range's baseline row,
 and a slip in the model's damping term) and the layout fault are caught. `signoff/pending` holds Magic's MIM.e
-marks that the layout build counts apart, the missed coupling budget and the peaking rows missed at one
-crossing.
+marks that the layout build counts apart, the missed coupling budget, the peaking rows missed at one
+crossing, and the one locked row of each of the shaper, buffer and bias, which are not drawn yet.
 
 ## Ports
 

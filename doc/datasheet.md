@@ -318,4 +318,7 @@ over the plan's 5 fF budget, from the two low-range capacitor units' own edge ca
 the low range and at 2 us in both ranges, and at 0.5 us the high range's ENC is 2060 e at the fast corner, over
 the 1800 e that the specification sets at 1 us (section Peaking settings). The specification's rows are judged
 at 1 us, where every one is met. Two of the project's own peaking rows miss at one crossing of the corners
-(section Peaking settings, `signoff/pending`).
+(section Peaking settings, `signoff/pending`). The shaper, buffer and bias each have one locked row on their own
+extraction (the shaper's second amplifier and the buffer's common-mode loop at a phase margin of 55 degrees or
+more, and the bias block's start-up within 20 ms). They are not drawn yet, so these rows are not run and stand
+in `signoff/pending`.
